@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan of Wimsa was reviewed before design by reviewers who had no part in it and
+worked from the specification, the plan and the locked limits alone. They worked concrete
+cases through the plan by reading and arithmetic, with no simulation. Each finding below
+changed the plan, and no limit of the specification was eased. A second reading of the plan
+added R1 to R3, which were then checked against the first cut by simulation where the part
+exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR1
+     - At ss, 1.4 V, 0 C the far word line falls about 1.5 ns after the word-line enable.
+       A precharge keyed to the enable meets the open row that was just written, a DC read
+       at the 6T ratio.
+     - serious
+     - PCH_B is released only once a dummy word line at the far end, driven through the same
+       predecoder, NAND2 and driver path in every access, has fallen (NOR of the buffered
+       clock and the dummy word line in wimsa_control).
+     - macro bench: any sample with a word line above 10% of VDD and PCH_B below 90% is a
+       sequencing violation, counted in errors (rows function_typical, function_corners).
+   * - DR2
+     - Transparent input latches let new data or a new address reach an open row in back-to-back
+       writes.
+     - serious
+     - Rising-edge master-slave registers for A, D, CEN, WEN and TM_STRESS. The word-line enable
+       rises four gate delays after the registers' clock, and gates both predecoders.
+     - macro bench changes every input at the falling edge before its cycle and counts any
+       unaddressed WL or RWL above 10% of VDD; checkerboard and march write back to back.
+   * - DR3
+     - With SAE low and the isolation on, a written-low bitline drags a latch node down and Q
+       takes the write data.
+     - serious
+     - The isolation gate is SAE OR WE, and the output latch is set and reset only through
+       stacks gated by SAE.
+     - macro bench writes the opposite word to the row just read and counts every bit of Q that
+       leaves its rail in a cycle with no read.
+   * - DR4
+     - A hung self-test never raises BIST_DONE, BIST_FAIL stays 0 and fails = 0 is printed.
+     - serious
+     - fails is derived from a measure of BIST_DONE rising, which voids the run when it is
+       missing. BIST_DONE must be low before the start, and BIST_FAIL is read one cycle after
+       BIST_DONE.
+     - march bench (row march_c). The self-test's RTL bench with a hang case is not built yet
+       and is listed in signoff/pending.
+   * - DR5
+     - The CI time rested on an unmeasured cycle time. At 10.6 s a cycle one march run passes
+       the 30-minute default limit of a run.
+     - serious
+     - The first full-macro run records its CPU time a cycle in the README. The march bench
+       sets minutes = 90, and the macro bench stays within 20 cycles.
+     - first whole CI run, recorded in the README.
+   * - DR6
+     - The SAE driver, not the replica trip, sets the differential, so a model of I times t
+       over C reads 15% to 30% high.
+     - serious
+     - The SAE driver is budgeted inside the replica path, and the model integrates
+       C dV/dt = -I(V) over the measured WL-to-SAE time.
+     - model bench, row model_agreement. The model is not built yet and is listed in
+       signoff/pending.
+   * - DR7
+     - Minimum-size cell devices give a read SNM sigma near 40 mV, which the mismatch rows
+       cannot absorb.
+     - serious
+     - Cell nfets near 0.12 um2, pull-ups 0.40 um long, sense amplifier inputs of 0.5 um2.
+     - bitcell bench (rows read_snm, write_margin), sense_amp bench (row sa_offset_sigma).
+   * - DR8
+     - Hold leakage at ff, 1.95 V, 85 C is about twice the stretch limit with standard pull-ups.
+     - minor
+     - Long cell pull-ups. The row may stay unmet and is printed with its figure.
+     - macro bench, row hold_leakage.
+   * - DR9
+     - The supply row was measured without the self-test, which adds about 45 uA when clocked.
+     - minor
+     - The macro bench is to hold the self-test's gate-level netlist with BIST_GO low once it is
+       synthesised.
+     - macro bench, row supply_current. Until the synthesis exists, signoff/pending says that the
+       row lacks the self-test.
+   * - DR10
+     - A BIST_GO edge can meet the self-test's setup and miss the macro's, and a short low pulse
+       never resets the self-test.
+     - minor
+     - The collar's select is registered on the falling edge with the self-test's outputs, and
+       BIST_GO must stay low over at least one rising edge.
+     - self-test RTL bench, not built yet, listed in signoff/pending.
+   * - DR11
+     - Nothing writes the replica cells, so at power-up every active one can store 1 and SAE
+       never fires.
+     - minor
+     - The replica cells are the bitcell's devices with QB tied to VDD, so they store 0.
+     - macro bench power-up from a supply ramp.
+   * - R1
+     - In stress mode a weak cell reads a correct 0, then flips. The following w1 overwrites the
+       evidence and BIST_FAIL stays low for exactly the cell the mode should screen out.
+     - serious
+     - The first two read-write elements of the march read twice, (r0, r0, w1) and
+       (r1, r1, w0), which adds 32 cycles.
+     - march bench runs the longer march. The RTL bench with a memory that flips after a
+       correct read is not built yet and is listed in signoff/pending.
+   * - R2
+     - A macro that ignores TM_STRESS, or raises RWL in writes, passes every row.
+     - serious
+     - The macro bench holds two stress reads and counts a violation when any RWL leaves VSS by
+       more than 10% of VDD in them, or in a write while WL is high. The first cut failed this
+       case: TM_STRESS was used unregistered, its change at the falling edge re-enabled the RWL
+       rail while the row was still open, and RWL15 rose to 1.09 V in a stress read. TM_STRESS
+       is now registered with the other inputs.
+     - macro bench, rows function_typical and function_corners.
+   * - R3
+     - After BIST_GO falls, the first functional access can be lost, because the collar's
+       select changes half a cycle after the self-test sees its reset.
+     - minor
+     - Functional accesses start at the second rising edge after BIST_GO falls, or after
+       power-up with BIST_GO low. The rule stands in the collar's source and in the README.
+     - self-test RTL bench with the collar, not built yet, listed in signoff/pending.

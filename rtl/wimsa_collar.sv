@@ -1,0 +1,36 @@
+// Self-test input collar
+
+module wimsa_collar (
+    input  logic        CLK,
+    input  logic        BIST_GO,
+    input  logic        CEN,
+    input  logic        WEN,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    input  logic        BIST_CEN,
+    input  logic        BIST_WEN,
+    input  logic [3:0]  BIST_A,
+    input  logic [15:0] BIST_D,
+    output logic        MACRO_CEN,
+    output logic        MACRO_WEN,
+    output logic [3:0]  MACRO_A,
+    output logic [15:0] MACRO_D
+);
+
+  logic select;
+
+  // Register the select on the falling edge, with the self-test's outputs, so
+  // the macro never registers a mix of host and self-test inputs. BIST_GO must
+  // stay low over at least one rising edge. Functional accesses may start at
+  // the second rising edge after BIST_GO falls, or, after power-up with BIST_GO
+  // low, at the first rising edge that follows a falling edge.
+  always_ff @(negedge CLK) begin
+    select <= BIST_GO;
+  end
+
+  assign MACRO_CEN = select ? BIST_CEN : CEN;
+  assign MACRO_WEN = select ? BIST_WEN : WEN;
+  assign MACRO_A   = select ? BIST_A   : A;
+  assign MACRO_D   = select ? BIST_D   : D;
+
+endmodule
