@@ -1,7 +1,14 @@
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 COSIM_SOURCES := rtl/wimsa_bist.sv rtl/wimsa_collar.sv rtl/wimsa_bist_cosim.sv
+PYTHON ?= python3
+CONFIG := signoff/wimsa.toml
+GENERATED := spice/wimsa_column.spice spice/wimsa_macro.spice benches/macro.sp benches/checkerboard.sp
 
-.PHONY: cosim
+.PHONY: test cosim netlists check-generated pytest macro signoff
+
+# Build from source, run the unit tests, then the whole sign-off
+test: cosim check-generated pytest signoff
+
 cosim: build/cosim/wimsa_bist_cosim.so
 
 # Rename the library once it is built, because vlnggen names it after the
@@ -14,3 +21,24 @@ build/cosim/wimsa_bist_cosim.so: $(COSIM_SOURCES)
 		$(addprefix $(CURDIR)/,$(COSIM_SOURCES))
 	test -f build/cosim/.so
 	mv build/cosim/.so $@
+
+# Type out the column, the macro and the macro benches
+netlists:
+	$(PYTHON) spice/make_netlists.py
+	$(PYTHON) -m wimsa.stimulus
+
+# Fail when a committed generated file differs from its generator's output
+check-generated: netlists
+	@echo "checking the generated netlists and benches"
+	git diff --exit-code -- $(GENERATED)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Main job: the whole macro at the typical corner
+macro:
+	signoff sim $(CONFIG) macro --corner tt
+
+# Whole sign-off, then the open items, whatever the verdict
+signoff: cosim
+	signoff run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -1,0 +1,68 @@
+* Wimsa bitcell stability
+
+xcell bl blb wl rwl vdd 0 wimsa_bitcell
+
+* supply and drivers
+vvdd vdd 0 {vdd}
+vbl bl_source 0 pwl(0 {vdd} 1n {vdd})
+rbl bl_source bl 50
+vblb blb_source 0 pwl(0 {vdd} 1n {vdd})
+rblb blb_source blb 50
+vwl wl_source 0 {vdd}
+rwl wl_source wl 50
+vrwl rwl_source 0 {vdd}
+rrwl rwl_source rwl 50
+
+* storage node forcing, open until altered
+vforce_q force_q 0 0
+rforce_q force_q xcell.q 1e12
+vforce_qb force_qb 0 0
+rforce_qb force_qb xcell.qb 1e12
+
+.control
+set wr_singlescale
+set wr_vecnames
+let supply = @vvdd[dc]
+save v(xcell.q) v(xcell.qb) v(bl) v(blb)
+
+* trace the normal read butterfly
+echo "bitcell: read butterfly"
+alter rforce_q resistance = 1e-3
+dc vforce_q 0 $&supply 1m
+wrdata butterfly_read_q.dat v(xcell.q) v(xcell.qb)
+alter rforce_q resistance = 1e12
+alter rforce_qb resistance = 1e-3
+dc vforce_qb 0 $&supply 1m
+wrdata butterfly_read_qb.dat v(xcell.q) v(xcell.qb)
+alter rforce_qb resistance = 1e12
+
+* trace the stress butterfly, RWL low from here on
+echo "bitcell: stress butterfly"
+alter vrwl dc = 0
+alter rforce_q resistance = 1e-3
+dc vforce_q 0 $&supply 1m
+wrdata butterfly_stress_q.dat v(xcell.q) v(xcell.qb)
+alter rforce_q resistance = 1e12
+alter rforce_qb resistance = 1e-3
+dc vforce_qb 0 $&supply 1m
+wrdata butterfly_stress_qb.dat v(xcell.q) v(xcell.qb)
+alter rforce_qb resistance = 1e12
+
+* Lower each bitline in a slow transient, because a DC operating point of
+* the unforced cell lands on its metastable point and keeps no state. A
+* write pulse on the other bitline sets the state that the ramp must flip,
+* and the saved data start after it. The 8 us ramp puts the flip within
+* about 1 mV of its static level.
+echo "bitcell: write margin, BL side"
+alter @vblb[pwl] = [ 0 $&supply 2n $&supply 2.1n 0 10n 0 10.1n $&supply 8020n $&supply ]
+alter @vbl[pwl] = [ 0 $&supply 20n $&supply 8020n 0 ]
+tran 2n 8020n 19n
+wrdata write_bl.dat v(bl) v(blb) v(xcell.q) v(xcell.qb)
+
+echo "bitcell: write margin, BLB side"
+alter @vbl[pwl] = [ 0 $&supply 2n $&supply 2.1n 0 10n 0 10.1n $&supply 8020n $&supply ]
+alter @vblb[pwl] = [ 0 $&supply 20n $&supply 8020n 0 ]
+tran 2n 8020n 19n
+wrdata write_blb.dat v(bl) v(blb) v(xcell.q) v(xcell.qb)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Wimsa measurement code."""

@@ -1,0 +1,43 @@
+"""Bitcell bench figures."""
+
+import os
+import sys
+from pathlib import Path
+
+from wimsa.butterfly import snm_from_files
+from wimsa.data import DataError
+from wimsa.write_margin import level_from_file, worst_side
+
+
+def figures(folder):
+    """Return read_snm, stress_snm and write_margin in mV from a run folder."""
+    folder = Path(folder)
+    read = snm_from_files(folder / "butterfly_read_q.dat", folder / "butterfly_read_qb.dat")
+    stress = snm_from_files(folder / "butterfly_stress_q.dat", folder / "butterfly_stress_qb.dat")
+
+    # read each side from the state that its write flips
+    levels = {
+        "bl": level_from_file(folder / "write_bl.dat", "v(bl)", "v(xcell.q)", "v(xcell.qb)"),
+        "blb": level_from_file(folder / "write_blb.dat", "v(blb)", "v(xcell.qb)", "v(xcell.q)"),
+    }
+    _, write = worst_side(levels)
+    return {"read_snm": 1000 * read, "stress_snm": 1000 * stress, "write_margin": 1000 * write}
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("wimsa.bitcell: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        values = figures(folder)
+    except DataError as error:
+        print(f"wimsa.bitcell: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,88 @@
+"""Butterfly static noise margin."""
+
+import numpy as np
+
+from wimsa.data import DataError, read_columns
+
+# A transfer curve may rise by this share of its sweep before it is rejected.
+# Smaller rises are solver noise on the flat shoulders and are clipped.
+RISE_TOLERANCE = 0.02
+
+
+def transfer_curve(forced, response, label):
+    """Check one inverter transfer curve and return it made non-increasing."""
+    forced = np.asarray(forced, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if forced.shape != response.shape or forced.ndim != 1:
+        raise DataError(f"{label}: forced and response columns differ in shape")
+    if forced.size < 20:
+        raise DataError(f"{label}: {forced.size} points, at least 20 needed")
+    if np.any(np.diff(forced) <= 0):
+        raise DataError(f"{label}: forced node is not strictly increasing")
+
+    # check that the sweep covers the rails and the inverter switches
+    span = forced[-1] - forced[0]
+    if forced[0] > 0.05 * forced[-1]:
+        raise DataError(f"{label}: sweep from {forced[0]:.3f} V to {forced[-1]:.3f} V does not start at ground")
+    if np.ptp(response) < 0.5 * span:
+        raise DataError(f"{label}: response swings {np.ptp(response):.3f} V over a {span:.3f} V sweep")
+
+    # reject a curve that climbs back above its own running minimum
+    floor = np.minimum.accumulate(response)
+    rise = np.max(response - floor)
+    if rise > RISE_TOLERANCE * span:
+        raise DataError(f"{label}: not monotonic, rises {1000 * rise:.1f} mV after falling")
+    return floor
+
+
+def lobe_margins(q_forced, qb_response, qb_forced, q_response):
+    """Return the largest square side of the Q-low and the Q-high lobe, in volts.
+
+    The first curve is QB against a forced Q and the second is Q against a
+    forced QB, both drawn in the (Q, QB) plane. The square's diagonal lies on
+    a line QB = Q + c, and its side is the distance in Q between the two
+    curves along that line.
+    """
+    x_first = np.asarray(q_forced, dtype=float)
+    y_first = transfer_curve(q_forced, qb_response, "Q-forced curve")
+    y_second = np.asarray(qb_forced, dtype=float)
+    x_second = transfer_curve(qb_forced, q_response, "QB-forced curve")
+
+    # place every point on its diagonal
+    c_first = y_first - x_first
+    c_second = y_second - x_second
+    low = max(c_first.min(), c_second.min())
+    high = min(c_first.max(), c_second.max())
+    if not low < high:
+        raise DataError("the two curves share no diagonal, so they form no butterfly")
+    grid = np.union1d(c_first, c_second)
+    grid = grid[(grid >= low) & (grid <= high)]
+
+    # interpolate both crossings, c falling along the first curve and rising along the second
+    gap = np.interp(grid, c_first[::-1], x_first[::-1]) - np.interp(grid, c_second, x_second)
+
+    # Take the larger lobe at its peak, then look for the other one on its own
+    # side only. The curves cross again beyond each stable point, and the
+    # small tails there must not pass for the lobe of a cell that lost one.
+    top, bottom = np.argmax(gap), np.argmin(gap)
+    if gap[top] >= -gap[bottom]:
+        q_low = gap[top]
+        q_high = np.max(-gap[grid <= grid[top]])
+    else:
+        q_high = -gap[bottom]
+        q_low = np.max(gap[grid >= grid[bottom]])
+    return float(q_low), float(q_high)
+
+
+def worst_lobe(q_low, q_high):
+    """Return the cell's margin, the smaller of its two lobes."""
+    return min(q_low, q_high)
+
+
+def snm_from_files(q_forced_file, qb_forced_file):
+    """Return the cell's SNM in volts from the two sweep files."""
+    sweep_q = read_columns(q_forced_file, ["v(xcell.q)", "v(xcell.qb)"])
+    sweep_qb = read_columns(qb_forced_file, ["v(xcell.q)", "v(xcell.qb)"])
+    margins = lobe_margins(sweep_q["v(xcell.q)"], sweep_q["v(xcell.qb)"],
+                           sweep_qb["v(xcell.qb)"], sweep_qb["v(xcell.q)"])
+    return worst_lobe(*margins)
