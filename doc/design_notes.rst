@@ -29,7 +29,11 @@ RWL glitched in a write after a read
 In a write straight after a read of the same row, RWL0 rose above 10% of VDD while WL0 was
 high. The REN rail, charged in the read, was discharged through a 0.84 um pull-down only, and
 the selected row's RWL pull-up shared its charge before it was empty. The rail driver's
-pull-down is now 4 um wide.
+pull-down was widened to 4 um, which cleared the case at tt. At sf, 1.4 V, 0 C (slow NMOS,
+fast PMOS) RWL0 still rose to 0.26 V in that write. REN_B now comes from the decode NAND3
+through two inverters, the rail driver's pull-down is 8 um, and the REN_B pull-down of each
+RWL driver is 1.26 um. That device switches only between accesses, so it does not move the
+falling edge of RWL.
 
 PMOS leakage at 0.15 um
 -----------------------

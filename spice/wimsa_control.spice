@@ -89,11 +89,14 @@ XACC CENR ACC VDD VSS wimsa_control_inv
 XWR CENR WENR WRITE VDD VSS wimsa_control_nor2
 XRD ACC WENR READ_B VDD VSS wimsa_control_nand2
 XTMB TMR TMB VDD VSS wimsa_control_inv
-XREN ACC WENR TMB REN_B VDD VSS wimsa_control_nand3
+XREN ACC WENR TMB REN_B0 VDD VSS wimsa_control_nand3
 
-* read-enable rail, sources the one RWL that rises in a normal read; a strong pull-down
-* empties it before the word-line enable of a write rises
-XRR REN_B REN VDD VSS wimsa_control_inv wn=4.0 wp=12.0
+* Read-enable rail, which sources the one RWL that rises in a normal read, and its
+* complement, which holds every RWL low otherwise. Both must settle before the row select
+* falls, because a rail still charged from a read lifts the RWL of a write
+XRE1 REN_B0 REN1 VDD VSS wimsa_control_inv wn=1.26 wp=2.52
+XRE2 REN1 REN_B VDD VSS wimsa_control_inv wn=3.36 wp=6.72
+XRR REN_B REN VDD VSS wimsa_control_inv wn=8.0 wp=12.0
 
 * word-line enable: four stages more than the register and address inverter path,
 * so the predecoders see a settled address before it rises

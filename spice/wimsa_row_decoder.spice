@@ -38,11 +38,11 @@ XMWP2 WL SELB NW VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 p
 XMWN1 WL SELB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 XMWN2 WL SELBD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * RWL driver, an inverter whose pull-up is sourced from the read-enable rail REN, with a
-* second pull-down on REN_B that holds RWL low in writes and stress reads. Narrow pull-downs,
-* so RWL falls after WL
+* second pull-down on REN_B that holds RWL low in writes and stress reads. The row-select
+* pull-down is narrow, so RWL falls after WL; the REN_B one switches only between accesses
 XMRP RWL SELB REN VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMRN1 RWL SELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRN2 RWL REN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRN2 RWL REN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10
 .ends wimsa_row_decoder_row
 
 .subckt wimsa_row_decoder A0 A1 A2 A3 WLEN REN REN_B WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
