@@ -39,6 +39,8 @@ pytest:
 macro:
 	signoff sim $(CONFIG) macro --corner tt
 
-# Whole sign-off, then the open items, whatever the verdict
+# Whole sign-off, then the open items, whatever the verdict. A full-macro run was measured
+# at about 3.3 GB resident, so at most six run at once on a 24 GB machine.
+SIGNOFF_JOBS ?= 6
 signoff: cosim
-	signoff run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -40,5 +40,6 @@ PMOS leakage at 0.15 um
 
 At ff, 85 C, a 0.15 um pfet of the kit leaks up to 45 nA per um in the sense amplifier's
 state runs, against about 1 nA per um at 0.18 um. Every PMOS of the sense amplifier is
-0.18 um long or longer. The word-line drivers and control still use 0.15 um devices, which
-is the main reason why the hold leakage stretch row is not met.
+0.18 um long or longer. The word-line drivers and control still use 0.15 um PMOS devices.
+The macro bench gives 45 nA a bit at ff against the 1 nA of the hold leakage stretch row,
+and the share of each device in it has not been measured yet.
