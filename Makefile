@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/wimsa.toml
 GENERATED := spice/wimsa_column.spice spice/wimsa_macro.spice benches/macro.sp benches/checkerboard.sp
 
-.PHONY: test cosim netlists check-generated pytest macro signoff
+.PHONY: test cosim netlists check-generated deps pytest macro signoff
 
 # Build from source, run the unit tests, then the whole sign-off
 test: cosim check-generated pytest signoff
@@ -32,7 +32,10 @@ check-generated: netlists
 	@echo "checking the generated netlists and benches"
 	git diff --exit-code -- $(GENERATED)
 
-pytest:
+deps:
+	$(PYTHON) -m pip install --no-cache-dir --quiet pytest numpy
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Main job: the whole macro at the typical corner

@@ -113,7 +113,8 @@ exists.
        case: TM_STRESS was used unregistered, its change at the falling edge re-enabled the RWL
        rail while the row was still open, and RWL15 rose to 1.09 V in a stress read. TM_STRESS
        is now registered with the other inputs.
-     - macro bench, rows function_typical and function_corners.
+     - macro bench, rows function_typical and function_corners, and the project's own row
+       rwl_sequencing (macro.rwl_violations at most 0 at every corner).
    * - R3
      - After BIST_GO falls, the first functional access can be lost, because the collar's
        select changes half a cycle after the self-test sees its reset.

@@ -122,13 +122,13 @@ def test_q_that_moves_in_a_write_is_counted():
     assert macro_checks.wrong_bits(builder.build(), sequence, VDD) == 16
 
 
-@pytest.mark.parametrize("knob, expected", [
-    ("rwl_late", "RWL0 does not cover WL0"),
-    ("precharge_early", "precharge meets an open row"),
-    ("stress_rwl", "RWL0 high in a stress read"),
-    ("wrong_row", "WL1 opens"),
+@pytest.mark.parametrize("knob, expected, read_line_cycles", [
+    ("rwl_late", "RWL0 does not cover WL0", 2),
+    ("precharge_early", "precharge meets an open row", 0),
+    ("stress_rwl", "RWL0 high in a stress read", 1),
+    ("wrong_row", "WL1 opens", 0),
 ])
-def test_each_sequencing_rule(knob, expected):
+def test_each_sequencing_rule(knob, expected, read_line_cycles):
     sequence = small_sequence()
     builder = Builder(sequence)
     if knob == "rwl_late":
@@ -139,8 +139,10 @@ def test_each_sequencing_rule(knob, expected):
         builder.stress_rwl = True
     else:
         builder.wrong_row = 2
-    found = [item for _, items in macro_checks.sequencing_violations(builder.build(), sequence, VDD) for item in items]
+    violations = macro_checks.sequencing_violations(builder.build(), sequence, VDD)
+    found = [item for _, items in violations for item in items]
     assert expected in found
+    assert macro_checks.read_line_violations(violations) == read_line_cycles
 
 
 def test_clock_to_q_known_answer():
@@ -200,6 +202,7 @@ def test_figures_from_a_file(tmp_path, monkeypatch, capsys):
     macro_checks.main(["macro"])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["errors"]) == 0
+    assert float(printed["rwl_violations"]) == 0
     assert float(printed["clock_to_q"]) == pytest.approx(3.0, abs=0.06)
     assert float(printed["bitline_diff"]) == pytest.approx(300, abs=5)
     assert float(printed["idd"]) == pytest.approx(100.0)

@@ -127,6 +127,12 @@ def sequencing_violations(waves, sequence, vdd):
     return violations
 
 
+def read_line_violations(violations):
+    """Cycles in which an RWL breaks its rule: covering WL in a normal read, low in stress reads and writes."""
+    rules = (" does not cover ", " high in a write", " high in a stress read")
+    return sum(any(rule in item for item in found for rule in rules) for _, found in violations)
+
+
 def clock_to_q(waves, sequence, vdd):
     """Worst time from CLK rising to the last bit of Q crossing half VDD, over reads that change Q, in ns."""
     worst, previous = None, None
@@ -183,7 +189,7 @@ def figures(bench, waves, vdd):
     for cycle, found in violations:
         print(f"cycle {cycle}: {'; '.join(found)}", file=sys.stderr)
     bits = wrong_bits(waves, sequence, vdd)
-    values = {"errors": bits + len(violations)}
+    values = {"errors": bits + len(violations), "rwl_violations": read_line_violations(violations)}
     if bench == "macro":
         first, last = patterns.SUPPLY_WINDOW
         values["clock_to_q"] = clock_to_q(waves, sequence, vdd)
