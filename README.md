@@ -18,31 +18,52 @@ the access sequences in `wimsa/patterns.py`.
 
 ```
  CLK CEN WEN A[3:0] D[15:0] TM_STRESS
-   |
- +-v------------------------------+   AR[3:0]   +-------------------+  WL[15:0], RWL[15:0]
- | wimsa_control                  |------------>| wimsa_row_decoder |=====================+
- | clock buffer, input registers, |  WLEN, REN  | two predecoders,  |                     |
- | WLEN, WE, REN, PCH_B, ISO      |------------>| NAND2 rows,       |  DWL, DRWL          |
- +--------------------------------+             | WL and RWL drivers|---------+           |
-   |  DR[15:0], WE      ^ SAE   | PCH_B, ISO    +-------------------+         |           |
-   |                    |       |                                             v           v
-   |                    |       |      +-------------+     +-------------+  +--------------+
-   |                    |       +----->| wimsa_column| ... | wimsa_column|  | wimsa_replica|
-   |                    |              |  16 cells,  |     |  (bit 15)   |  | dummy WL,    |
-   +--> wimsa_write_driver (x16) ----->|  precharge, |     |             |  | replica      |
-                        |              |  sense amp  |     |             |  | bitline, SAE |
-                        |              +------+------+     +------+------+  | driver       |
-                        |                     Q0                  Q15       +------+-------+
-                        +--------------------------------------------------------- +  SAE
+    |
+ +--v-----------------------------+  AR[3:0], WLEN, REN, REN_B  +--------------------+
+ | wimsa_control                  |---------------------------->| wimsa_row_decoder  |
+ | clock buffer, input registers, |                             | predecoders, rows, |
+ | WLEN, WE, REN, PCH_B, ISO      |<----------- DWL ----+       | WL and RWL drivers |
+ +--------------------------------+                     |       +---------+----------+
+    | DR[15:0], WE     | PCH_B, ISO        ^ SAE        |                 |
+    v                  v                   |            |                 | WL[15:0], RWL[15:0],
+ +--------------------+  +---------------------------------------------+  | DWL, DRWL
+ | wimsa_write_driver |->| 16 x wimsa_column: 16 cells, precharge and  |<-+
+ | one per column     |  | sense amplifier                             |---> Q[15:0]
+ +--------------------+  | wimsa_replica: dummy word line, replica     |
+                         | bitline and SAE driver                      |
+                         +---------------------------------------------+
 ```
 
 ## Results
 
-The figures below come from the whole sign-off run of `make test` (`signoff run
-signoff/wimsa.toml`) on the schematic, since no block is drawn yet. Nothing here is extracted,
-and the model is not built yet.
+All figures are from the sign-off run of `make test` on a clean clone of commit d0be381
+(`signoff run -j 6 signoff/wimsa.toml`), simulated on the schematic. Nothing is extracted yet,
+and no figure comes from the model, which is not built yet.
 
-RESULTS_TABLE
+| Row | Limit | Result | Worst condition |
+|---|---|---|---|
+| read_snm, mean minus 3 sigma, 40 samples | at least 120 mV | 233.5 mV | sf, 1.4 V, 85 C |
+| write_margin, mean minus 3 sigma, 40 samples | at least 150 mV | 433.1 mV | fs, 1.4 V, 0 C |
+| stress_snm_ratio, stress over normal SNM mean | 0.4 to 0.7 | 0.550 (223.4 mV over 406.2 mV) | tt, 1.8 V, 27 C |
+| clock_to_q, 20 fF on Q | at most 8 ns | 4.07 ns | ss, 1.4 V, 0 C |
+| sense_margin, bitline_diff over sa_offset_sigma | at least 6 | 147 (1392 mV over 9.49 mV) | ss, 1.4 V, 0 C |
+| function_typical, errors | 0 bits | 0 | tt |
+| function_corners, errors | 0 bits | 0 at every corner | |
+| checkerboard, errors | 0 bits | 0 at every corner, 1.4 V and 1.95 V | |
+| march_c, BIST_FAIL | 0 | 0 in both modes, BIST_DONE at 3.91 us | tt, 1.8 V, both modes |
+| supply_current | at most 250 uA | 163.3 uA, without the self-test | tt, 1.8 V, 27 C |
+| rwl_sequencing (the project's own row) | 0 cycles | 0 at every corner | |
+| hold_leakage (stretch) | at most 1 nA a bit | 45.2 nA, unmet | ff, 1.95 V, 85 C |
+| checkerboard_1v3 (stretch) | 0 bits | 0 | ss, 1.3 V, 0 C |
+| model_agreement | at most 15% | not built | |
+| bist_bench, bist_reset, bist_route, bist_slack_slow, bist_slack_fast | | not built | |
+| column_area (stretch) | | not drawn | |
+
+The supply current was measured without the self-test's gate-level netlist, which is not
+synthesised yet, so the row still lacks the self-test's clock load (listed in
+`signoff/pending`). The bitline differential at SAE is large because a 16-cell bitline
+falls at several volts a nanosecond with this cell, and the replica timing has not been tuned
+for speed yet.
 
 Only SIGNOFF PASS is signed off. The rows that are not met, and the parts that are not built,
 are listed with their reasons in `signoff/pending`, which CI prints.
@@ -97,7 +118,21 @@ and PCH_B falls only after the dummy word line at the far end of the array has f
 
 ## Simulation time
 
-CPU_TABLE
+The kit's device models give every transistor its own body nodes, so the full macro (3,944
+devices) is a slow circuit. Every macro deck uses the KLU solver. On the first macro, a 180 ns
+run took 76 s with KLU against 128 s with ngspice's default sparse solver. The figures below are
+for one single-threaded ngspice run. The first row is CPU time from `time`, and the others are
+the wall times of runs in the sign-off run above, with six runs sharing 8 cores.
+
+| Run | Simulated time | Time | Per 20 ns clock period |
+|---|---|---|---|
+| First full-macro run: macro bench, tt, sparse solver | 500 ns (15 accesses, power-up and a stopped clock) | 294 s CPU | 11.8 s |
+| macro bench, tt, KLU | 500 ns | 204 s | 8.2 s |
+| checkerboard, tt, 1.4 V, KLU | 1480 ns (64 accesses) | 695 s | 9.4 s |
+| march, tt, KLU, with the self-test in d_cosim | 3950 ns (192 accesses) | 3,152 s (stress mode off) and 3,173 s (on) | 16.0 s |
+
+The whole CI run (`.ci/run` on a clean clone) took 71 minutes of wall time on 8 cores (250 minutes of user CPU time). A
+full-macro run holds about 3.3 GB, so `make test` runs at most six simulations at once.
 
 ## Documents
 
