@@ -17,9 +17,8 @@ LOW, HIGH = 0.1, 0.9  # share of VDD that counts as a rail
 
 
 def names():
-    return (["time", "v(clk)", "v(xdut.pch_b)", "v(xdut.sae)", "v(xdut.dwl)", "v(xdut.bl15)", "v(xdut.blb15)", "i(vdd)"]
-            + [f"v(q{bit})" for bit in range(BITS)] + [f"v(xdut.wl{row})" for row in range(ROWS)]
-            + [f"v(xdut.rwl{row})" for row in range(ROWS)])
+    """The columns of a bench's data file: time, then the vectors that the deck writes."""
+    return ["time", *stimulus.SAVED]
 
 
 class Waves:

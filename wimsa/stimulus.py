@@ -68,7 +68,7 @@ def drivers(sequence):
     lines.append(f"VCLK clk_src 0 {clock(len(sequence))}")
     lines.append("XBCLK clk_src 0 0 vio vio clk sky130_fd_sc_hd__buf_2")
     for name, points in pin_levels(sequence).items():
-        idle = 1 if name == "CEN" else (1 if name == "WEN" else 0)
+        idle = int(name in ("CEN", "WEN"))  # deselected and not writing before the first cycle
         net = name.lower()
         lines.append(f"V{name} {net}_src 0 {pwl(points, idle)}")
         lines.append(f"XB{name} {net}_src 0 0 vio vio {net} sky130_fd_sc_hd__buf_2")
