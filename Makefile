@@ -1,15 +1,28 @@
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 COSIM_SOURCES := rtl/wimsa_bist.sv rtl/wimsa_collar.sv rtl/wimsa_bist_cosim.sv
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/wimsa.toml
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 GENERATED := spice/wimsa_column.spice spice/wimsa_macro.spice benches/macro.sp benches/checkerboard.sp
 
-.PHONY: test cosim netlists check-generated deps pytest macro signoff
+.PHONY: layout layout-picture test cosim netlists check-generated deps pytest macro signoff read-timing crossings mismatch
 
 # Build from source, run the unit tests, then the whole sign-off
-test: cosim check-generated pytest signoff
+test: cosim layout check-generated pytest signoff
 
 cosim: build/cosim/wimsa_bist_cosim.so
+
+# Draw the critical column and its picture
+layout: build/gds/wimsa_column.gds
+
+build/gds/wimsa_column.gds: layout/wimsa_column.py spice/wimsa_bitcell.spice spice/wimsa_precharge.spice spice/wimsa_sense_amp.spice
+	$(PYTHON_EXE) layout/wimsa_column.py
+
+# Redraw the committed picture of the column
+layout-picture:
+	$(PYTHON_EXE) layout/wimsa_column.py --png
 
 # Rename the library once it is built, because vlnggen names it after the
 # first argument that ends in .v and leaves it as .so for SystemVerilog.
@@ -45,5 +58,22 @@ macro:
 # Whole sign-off, then the open items, whatever the verdict. A full-macro run was measured
 # at about 3.3 GB resident, so at most six run at once on a 24 GB machine.
 SIGNOFF_JOBS ?= 6
-signoff: cosim
-	signoff run -j $(SIGNOFF_JOBS) $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+signoff: cosim layout
+	status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# Runs outside CI, each writing its table into doc/ with the commit that it simulated
+SWEEP_JOBS ?= 6
+LABEL = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches signoff || echo +changes)
+
+# Read timing of the macro at every corner, both modes
+read-timing:
+	$(PYTHON) -m wimsa.sweeps timing build/sweeps/timing doc/tables/read_timing.rst --label $(LABEL) -j 5
+
+# Shortest bench of each block at the crossings of the specification's ranges
+crossings: cosim layout
+	$(PYTHON) -m wimsa.sweeps crossings build/sweeps/crossings doc/tables/crossings.rst --label $(LABEL) -j $(SWEEP_JOBS)
+
+# Column bench with 20 mismatch samples at ss and fs in both modes, against the offset sigma
+mismatch: layout
+	$(PYTHON) -m wimsa.sweeps mismatch build/sweeps/mismatch doc/tables/mismatch.rst --label $(LABEL) -j $(SWEEP_JOBS)

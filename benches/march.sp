@@ -3,7 +3,8 @@ Wimsa March C- self-test on the transistor macro
 .include ../spice/wimsa_column.spice
 .include ../spice/wimsa_macro.spice
 
-.options klu
+* Skip the evaluation of devices whose bias has not moved
+.options klu bypass=1
 
 * Defaults for a run by hand
 .param vdd=1.8
@@ -106,10 +107,16 @@ cq15 q15 0 20f
 .control
 save vdd bist_done bist_fail
 
+* Keep the step control of the other macro benches
+* ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, which more
+* than doubled the time points near every clock edge. Restore it, and lift the
+* step limit from TSTEP to 5 ns for the quiet parts of each half cycle.
+set xtrtol=7
+
 * Run the march
 * The march takes 192 accesses, and BIST_DONE rises 193 periods after the
 * start edge at 50 ns, so near 3910 ns. The run stops two periods later.
-tran 0.5n 3950n
+tran 0.5n 3950n 0 5n
 
 * Check the start and the length of the march
 * A measure that fails keeps the value set here, so a hung self-test, a

@@ -43,3 +43,96 @@ state runs, against about 1 nA per um at 0.18 um. Every PMOS of the sense amplif
 0.18 um long or longer. The word-line drivers and control still use 0.15 um PMOS devices.
 The macro bench gives 45 nA a bit at ff against the 1 nA of the hold leakage stretch row,
 and the share of each device in it has not been measured yet.
+
+SAE fired after the bitline had discharged
+------------------------------------------
+
+At ss, 1.4 V, 0 C the first replica path raised SAE 0.85 ns to 0.96 ns after WL, about 0.5 ns
+after the low bitline had passed half VDD, so the sense amplifier saw the whole supply. Three
+things made it late. Only 6 of the 16 replica cells were active, and the dummy word line
+carried them beside 16 dummy loads, so RBL fell no faster than a bitline and started 0.1 ns
+later. The NOR at the head of the SAE driver pulled up through two series pfets. The final
+8 um pfet took 0.45 ns to lift about 225 fF of SAE. The replica now has all 16 cells on the
+dummy word line (which is then loaded like a row), no added RBL capacitor, and a driver of an
+inverter, a NAND with READ and a 48 um pfet.
+
+Rows that waited for their address
+----------------------------------
+
+With the word-line enable four stages after the clock, row 0 opened about 0.1 ns later than
+rows 5, 10 and 15 at sf and ss, because its inverted address arrived after the enable. The
+dummy row has no address to wait for, so the read window moved by the same amount from row to
+row. The first read after a deselected cycle was later again, because ACC came from the CEN
+register through a minimum inverter. The enable is now eight stages after the clock and ACC has
+a 1.26 um / 2.52 um inverter. These delays were seen in runs with the coarse step described
+below, so they carry its error of up to about 0.1 ns, and with a 50 ps step every row now opens
+within 15 ps of the others at ss.
+
+SAE moved with the previous access
+----------------------------------
+
+In a read that followed a write, SAE came about 0.07 ns later than in a read that followed a
+read. Part of it was real: READ, which gates the driver's NAND, came from a minimum inverter and
+arrived late after a write. It is now 8 um / 4 um. The larger part came from the simulator:
+with a step limit of 0.5 ns (or 5 ns with device bypass), ngspice took only three to five time
+points over the 0.35 ns read window, and the bitline and SAE edges were misplaced by tens of
+picoseconds. At fs one read showed a differential of 9 mV with those settings and 259 mV with
+a 50 ps step limit and no bypass. The macro bench, which measures clock_to_q and bitline_diff,
+now runs with a 50 ps step limit and no bypass. The checkerboard and march benches only read
+bits and keep the cheaper settings.
+
+SAE early at fs and late at sf
+------------------------------
+
+Runs with the coarse step showed SAE late at sf, 1.4 V, 0 C (low bitline below half VDD) and
+early at fs (a differential under 100 mV), and the sizes were moved to close that spread: a
+narrow NAND (6 um nfets), a wide first stage (16 um) and a 0.18 um pfet in each row's first
+delay inverter. Those runs are not reliable to better than about 0.1 ns (see above). With the
+50 ps step and the extracted wire loads, the sizes give between 270 mV and 420 mV at ss, sf and
+fs (read-path runs of 330 ns), so they were kept. The dummy row first opened straight from its
+row select, two gate delays ahead of the rows. With the extracted wire loads that lead made SAE
+fire before the bitline began to fall, and the dummy row now uses the rows' own driver again.
+
+March deck time steps
+---------------------
+
+ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE device. In the march bench the
+adc_bridges alone gave 3903 time points over the first 450 ns at tt, against 2208 for the same
+accesses driven by PWL sources. `set xtrtol=7` in the deck's control section restores the
+default, and the march deck now takes about 23 points around each clock edge, like the
+checkerboard deck.
+
+Sense amplifier output path
+---------------------------
+
+At ss, Q rose in 0.7 ns into 20 fF through a 1.5 um / 0.25 um pfet, and its fall waited for QIB
+to rise through a 0.84 um keeper pfet. The Q driver is now 4.0 um / 0.18 um and 2.0 um, the
+keeper is asymmetric (1.68 um on QIB, 0.42 um on QI), and the set-stack feet share the same
+7.0 um of SAE gate as before (1.0 um on QI, 2.0 um on QIB). The latch-node inverters are twice as
+wide with the pfet as wide as the nfet at 0.25 um, which keeps their trip point below VDD/2
+(0.57 V at ss, 0.65 V at fs, 1.4 V, 85 C). A 0.18 um pfet there would trip at 0.707 V at fs.
+
+Offset memory in the offset bench
+---------------------------------
+
+A draft offset bench with 2.4 ns between reads showed up to 5 mV of offset that followed the
+previous decision, because the losing latch node recharges only through its isolation pfet. The
+bench now leaves the macro's own SAE-low time (9.28 ns at ss) between reads, and the two
+previous states of Q then differ by 0.23 mV on average.
+
+Drawn column
+------------
+
+KLayout's psd.1 flagged gaps under 0.38 um between implants drawn device by device in the
+precharge, so each device row is now covered by one implant rectangle. Magic flagged licon.9
+and psd.5a where the last wiring track left 0.215 um from a poly contact to P diffusion, and
+diff/tap.10 where the N tap ran to the cell edge with the well. The first extraction gave 10.8 fF
+on SL and 9.8 fF on SLB, because SLB's link ran beside TAIL's and SL's beside ISO. The links now
+run together, away from other nets, and the pair extracts at 11.16 fF and 10.61 fF. The rest of
+the difference comes from stacking the two tracks and is not mended yet.
+
+The extraction gives 15.5 fF of wire on each bitline, against the 8 fF estimate, and 2.8 fF and
+3.7 fF a column on WL and RWL, against 0.7 fF. The macro's schematic columns now carry these
+figures as wire loads, which made the read slower than the replica: SAE fired before the low
+bitline began to fall at every corner (a differential of 14 mV to 76 mV in a 50 ps step run),
+until the dummy row's lead was removed.

@@ -122,3 +122,46 @@ exists.
      - Functional accesses start at the second rising edge after BIST_GO falls, or after
        power-up with BIST_GO low. The rule stands in the collar's source and in the README.
      - self-test RTL bench with the collar, not built yet, listed in signoff/pending.
+   * - R4
+     - At ss, 1.4 V, 0 C, SAE rose 0.85 ns after WL, after the low bitline had reached ground,
+       so the differential at SAE was the whole supply (bitline_diff 1392 mV) and the sense
+       margin said nothing about a real read.
+     - serious
+     - All 16 replica cells on the dummy word line with no added RBL load, an inverter, NAND
+       and 48 um pfet SAE driver, and a word-line enable that is always the last input of the
+       row gates. SAE now fires on the falling bitline: see the read-timing table.
+     - read-timing table (`make read-timing`), macro bench (rows clock_to_q, bitline_diff and
+       the goal sense_margin).
+   * - R5
+     - SAE to Q took about 1.0 ns and Q rose in about 0.7 ns into 20 fF at ss.
+     - minor
+     - Wider Q driver (4.0 um pfet, 2.0 um nfet), asymmetric output keeper and resized set
+       stacks with the same 7.0 um of SAE gate. At ss SAE to Q is now 0.6 ns to 0.7 ns and Q
+       rises in about 0.3 ns.
+     - macro bench (row clock_to_q), read-timing table.
+   * - R6
+     - The isolation devices' turn-off kicks the high bitline down by about 70 mV, which the
+       offset bench did not apply.
+     - serious
+     - The sense_amp bench applies SAE and ISO with the macro's edges and delay, at the
+       macro's bitline levels at SAE, leaves the bitlines floating from 0.1 ns before SAE, and
+       prints the worse offset of the two previous states of Q.
+     - sense_amp bench (row sa_offset_sigma, goal sense_margin).
+   * - R7
+     - Hold leakage is 45 nA a bit at ff, 1.95 V, 85 C, while one cell leaks about 0.16 nA by a
+       DC operating point, so the periphery leaks.
+     - minor
+     - Not mended yet. The standby current is to be broken down by block, with three recorded
+       attempts on the largest leakers.
+     - macro bench, stretch row hold_leakage, listed in signoff/pending.
+   * - R8
+     - A whole CI run took 293 minutes of CPU, so a 2-core machine would need about 147
+       minutes against CI's 120.
+     - serious
+     - ngspice lowers trtol to 1 in a deck with XSPICE devices, which more than doubled the
+       march deck's time points. The march deck sets xtrtol=7, and the march and checkerboard
+       decks use device bypass and a 5 ns step limit. The macro bench needs a 50 ps step limit
+       for its timing figures, which costs about four times its old CPU. Not closed: the
+       extracted column costs another 45% of CPU and 1.3 GB a run, so it is not yet in the
+       macro benches.
+     - CI run time in the README's simulation-time table, listed in signoff/pending.

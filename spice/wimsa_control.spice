@@ -85,7 +85,8 @@ XFD14 D14 DR14 CKI CKB VDD VSS wimsa_control_dff
 XFD15 D15 DR15 CKI CKB VDD VSS wimsa_control_dff
 
 * access decode
-XACC CENR ACC VDD VSS wimsa_control_inv
+* ACC must settle before the word-line enable rises, also in the first access after a deselect
+XACC CENR ACC VDD VSS wimsa_control_inv wn=1.26 wp=2.52
 XWR CENR WENR WRITE VDD VSS wimsa_control_nor2
 XRD ACC WENR READ_B VDD VSS wimsa_control_nand2
 XTMB TMR TMB VDD VSS wimsa_control_inv
@@ -98,13 +99,18 @@ XRE1 REN_B0 REN1 VDD VSS wimsa_control_inv wn=1.26 wp=2.52
 XRE2 REN1 REN_B VDD VSS wimsa_control_inv wn=3.36 wp=6.72
 XRR REN_B REN VDD VSS wimsa_control_inv wn=8.0 wp=12.0
 
-* word-line enable: four stages more than the register and address inverter path,
-* so the predecoders see a settled address before it rises
+* Word-line enable, eight stages after the clock. It must be the last input of every row gate,
+* because the dummy row has no address to wait for: a row that waited on its address (row 0 at
+* sf with four stages) opened later than the replica and lost its read window
 XDL1 CKI CD1 VDD VSS wimsa_control_inv
 XDL2 CD1 CD2 VDD VSS wimsa_control_inv
 XDL3 CD2 CD3 VDD VSS wimsa_control_inv
 XDL4 CD3 CD4 VDD VSS wimsa_control_inv
-XEN1 CD4 ACC WLENB VDD VSS wimsa_control_nand2
+XDL5 CD4 CD5 VDD VSS wimsa_control_inv
+XDL6 CD5 CD6 VDD VSS wimsa_control_inv
+XDL7 CD6 CD7 VDD VSS wimsa_control_inv
+XDL8 CD7 CD8 VDD VSS wimsa_control_inv
+XEN1 CD8 ACC WLENB VDD VSS wimsa_control_nand2
 XEN2 WLENB WLEN VDD VSS wimsa_control_inv wn=1.68 wp=3.36
 
 * write enable into 32 write-driver gates

@@ -15,93 +15,53 @@ XM9 X RWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.5
 
 .subckt wimsa_replica DWL DRWL PCH_B READ_B SAE VDD VSS
 
-* replica bitline: six cells on the dummy word line pull it down, ten idle cells load it
+* Replica bitline: all 16 cells on the dummy word line, so RBL falls many times faster than a
+* bitline and SAE tracks the cells' read current. The cells also give DWL the gate load of a row.
 XC0 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
 XC1 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
 XC2 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
 XC3 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
 XC4 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
 XC5 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
-XC6 RBL RBLB VSS VSS VDD VSS wimsa_replica_cell
-XC7 RBL RBLB VSS VSS VDD VSS wimsa_replica_cell
-XC8 RBL RBLB VSS VSS VDD VSS wimsa_replica_cell
-XC9 RBL RBLB VSS VSS VDD VSS wimsa_replica_cell
-XC10 RBL RBLB VSS VSS VDD VSS wimsa_replica_cell
-XC11 RBL RBLB VSS VSS VDD VSS wimsa_replica_cell
-XC12 RBL RBLB VSS VSS VDD VSS wimsa_replica_cell
-XC13 RBL RBLB VSS VSS VDD VSS wimsa_replica_cell
-XC14 RBL RBLB VSS VSS VDD VSS wimsa_replica_cell
-XC15 RBL RBLB VSS VSS VDD VSS wimsa_replica_cell
+XC6 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
+XC7 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
+XC8 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
+XC9 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
+XC10 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
+XC11 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
+XC12 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
+XC13 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
+XC14 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
+XC15 RBL RBLB DWL DRWL VDD VSS wimsa_replica_cell
 
 * replica precharge, as on a real column
 XPC RBL RBLB PCH_B VDD wimsa_precharge
 
-* bitline wire, and the sense amplifier and write driver diffusion of a real column
-CRBL RBL VSS 10f
+* RBLB wire. RBL has no added load: its own cells, precharge and the first gate of the driver.
 CRBLB RBLB VSS 10f
 
-* dummy word line at the far end: the access and M9 gates of a row, and its wire
-XLWA0 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB0 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR0 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA1 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB1 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR1 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA2 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB2 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR2 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA3 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB3 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR3 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA4 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB4 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR4 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA5 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB5 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR5 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA6 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB6 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR6 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA7 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB7 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR7 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA8 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB8 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR8 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA9 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB9 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR9 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA10 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB10 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR10 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA11 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB11 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR11 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA12 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB12 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR12 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA13 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB13 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR13 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA14 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB14 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR14 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-XLWA15 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLWB15 VSS DWL VSS VSS sky130_fd_pr__nfet_01v8 w=0.80 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XLR15 VSS DRWL VSS VSS sky130_fd_pr__nfet_01v8 w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58
-CDWL DWL VSS 12f
-CDRWL DRWL VSS 12f
+* dummy word-line wire, as for a row of 16 drawn columns
+CDWL DWL VSS 45f
+CDRWL DRWL VSS 59f
 
-* SAE driver into 16 sense amplifiers and their wire, about 110 fF; it fires
-* when RBL falls through the NOR's trip point in a read
-XSP1 NS1 RBL VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30
-XSP2 SN READ_B NS1 VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30
+* read enable for the driver, settled long before DWL rises
+XRI1 READ READ_B VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRI2 READ READ_B VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SAE driver into 16 sense amplifiers and their wire, about 225 fF, fired by RBL through an
+* inverter, a NAND with READ and a final inverter. The first stage trips high with a wide pfet
+* and a token nfet, and the NAND's nfets are narrow, which places SAE on the falling bitline
+* at every corner with the extracted wire loads
+XSP1 SN RBL VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XSN1 SN RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN2 SN READ_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP3 SB SN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XSN3 SB SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSP4 SAE SB VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSN4 SAE SB VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSP2 SB SN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP3 SB READ VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN2 SB SN NS1 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSN3 NS1 READ VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Wide pfet for a 0.1 ns SAE rise at ss, 0.18 um long because it sits off between reads
+* and leaks 45 nA/um at ff 85 C at 0.15 um. SAE falls only between reads, so its nfet is small.
+XSP4 SAE SB VDD VDD sky130_fd_pr__pfet_01v8 w=48.0 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XSN4 SAE SB VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 CSAE SAE VSS 15f
 
 .ends wimsa_replica

@@ -31,7 +31,9 @@ XMN4 Y YB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3
 XSEL PA PB SELB VDD VSS wimsa_row_decoder_nand2 wn=1.26 wp=1.26
 * WL driver into about 50 fF, a NOR of the row select and its copy two gates later, so WL
 * rises a little after RWL and falls first, straight from the row select
-XD1 SELB SD1 VDD VSS wimsa_row_decoder_inv
+* 0.18 um pfet in the first delay inverter, which delays WL a little more where pfets are slow
+XD1P SD1 SELB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD1N SD1 SELB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD2 SD1 SELBD VDD VSS wimsa_row_decoder_inv
 XMWP1 NW SELBD VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30
 XMWP2 WL SELB NW VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30

@@ -16,31 +16,37 @@ XMN2 SLB SL TAIL VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.5
 XMP1 SL SLB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.30 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2 SLB SL VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.30 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail, wide for a fast common-mode pull
+* Tail, wide for a fast common-mode pull. SAE drives 16 columns, so hold the SAE gate
+* width of each amplifier at 7.0 um (tail and both stack feet).
 XMTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* latch node inverters, trip point below VDD/2 so that neither stack opens before the latch splits.
-* Their input load follows the stored Q once the latch nodes sit well below VDD (at ss, 15 mV of
-* offset at VDD - 0.4 V and 1 mV at VDD - 75 mV), so keep them small.
-XMIN1 NSL SL VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIP1 NSL SL VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIN2 NSLB SLB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIP2 NSLB SLB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Latch node inverters, trip point below VDD/2 so that neither stack opens before the latch splits
+* (0.57 V at ss, 0.65 V at fs 1.4 V 85 C, PMOS and NMOS of equal width). Twice the old width
+* to drive the wider stack gates. Their input load follows the stored Q once the latch nodes
+* sit well below VDD, which the offset bench covers by searching from both states of Q.
+XMIN1 NSL SL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIP1 NSL SL VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN2 NSLB SLB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIP2 NSLB SLB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* set and reset stacks, the only paths that change the output latch
-XMSD1 QI NSL SET1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMSE1 SET1 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMSD2 QIB NSLB SET2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMSE2 SET2 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Set and reset stacks, the only paths that change the output latch. QI carries only the
+* keeper gates, so its stack stays small, and the SAE width goes to the QIB stack, which
+* pulls the Q driver gates down against the wide QIB keeper.
+XMSD1 QI NSL SET1 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSE1 SET1 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD2 QIB NSLB SET2 VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSE2 SET2 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output keeper, 0.84 um pfet against two 1.5 um nfets in series, so the stack wins and QIB still rises fast
+* Output keeper. The QI pull-up only holds QI, so it is minimum width and the small stack
+* wins at once. The QIB pull-up lifts the Q driver gates when Q falls, so it is four times wider.
 XMKN1 QI QIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMKP1 QI QIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMKP1 QI QIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKN2 QIB QI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMKP2 QIB QI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMKP2 QIB QI VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* Q driver into 20 fF, long pfet for leakage
-XMQN Q QIB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQP Q QIB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Q driver into 20 fF, about 0.2 ns edges at ss. With Q low the pfet leaks about
+* 10 nA at ff 85 C; at 0.25 um it would leak nothing but cost 70 ps.
+XMQN Q QIB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQP Q QIB VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends wimsa_sense_amp

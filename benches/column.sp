@@ -1,0 +1,160 @@
+* Wimsa critical column bench
+
+* The column is the extracted layout. The control, row decoder, replica path,
+* write driver and the other 15 sense amplifiers on SAE and ISO are the
+* schematics of the macro.
+.include ../spice/wimsa_sense_amp.spice
+.include ../spice/wimsa_precharge.spice
+.include ../spice/wimsa_control.spice
+.include ../spice/wimsa_row_decoder.spice
+.include ../spice/wimsa_replica.spice
+.include ../spice/wimsa_write_driver.spice
+
+* Normal reads unless the run sets tm_stress = 1
+.param tm_stress=0
+
+* supply ramped with CLK low, inputs on a bench supply
+VDD vdd 0 PWL(0 0 50n {vdd})
+VIO vio 0 {vdd}
+
+* blocks, connected as in the macro
+XCTL clk cen wen a0 a1 a2 a3 d0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tm_stress sae dwl
++ ar0 ar1 ar2 ar3 dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15
++ wlen we ren ren_b read_b pch_b iso vdd 0 wimsa_control
+XDEC ar0 ar1 ar2 ar3 wlen ren ren_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12
++ wl13 wl14 wl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13
++ rwl14 rwl15 dwl drwl vdd 0 wimsa_row_decoder
+XCOL bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl0 rwl1
++ rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pch_b sae iso q
++ vdd 0 wimsa_column
+XWD bl blb dr0 we vdd 0 wimsa_write_driver
+XREP dwl drwl pch_b read_b sae vdd 0 wimsa_replica
+CQ q 0 20f
+
+* SAE and ISO also drive the sense amplifiers of the other 15 columns
+XSA1 vdd vdd sae iso q1 vdd 0 wimsa_sense_amp
+XSA2 vdd vdd sae iso q2 vdd 0 wimsa_sense_amp
+XSA3 vdd vdd sae iso q3 vdd 0 wimsa_sense_amp
+XSA4 vdd vdd sae iso q4 vdd 0 wimsa_sense_amp
+XSA5 vdd vdd sae iso q5 vdd 0 wimsa_sense_amp
+XSA6 vdd vdd sae iso q6 vdd 0 wimsa_sense_amp
+XSA7 vdd vdd sae iso q7 vdd 0 wimsa_sense_amp
+XSA8 vdd vdd sae iso q8 vdd 0 wimsa_sense_amp
+XSA9 vdd vdd sae iso q9 vdd 0 wimsa_sense_amp
+XSA10 vdd vdd sae iso q10 vdd 0 wimsa_sense_amp
+XSA11 vdd vdd sae iso q11 vdd 0 wimsa_sense_amp
+XSA12 vdd vdd sae iso q12 vdd 0 wimsa_sense_amp
+XSA13 vdd vdd sae iso q13 vdd 0 wimsa_sense_amp
+XSA14 vdd vdd sae iso q14 vdd 0 wimsa_sense_amp
+XSA15 vdd vdd sae iso q15 vdd 0 wimsa_sense_amp
+
+* wire of the global control lines across 16 columns, as in the macro
+CPCH_B pch_b 0 30f
+CSAE sae 0 20f
+CISO iso 0 20f
+CWE we 0 20f
+
+* Word lines, precharge and write enable also load the other 15 columns. The gate
+* loads are their access (15 x 1.6 um), read foot (15 x 3.0 um), precharge (15 x 2.1 um)
+* and write-driver input (15 x 3.36 um) devices, and the wire is 15 times the extracted
+* column's (2.8 fF a word line, 3.7 fF a read word line).
+XLW0 0 wl0 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW0 wl0 0 42f
+CLR0 rwl0 0 55f
+XLW1 0 wl1 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW1 wl1 0 42f
+CLR1 rwl1 0 55f
+XLW2 0 wl2 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR2 0 rwl2 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW2 wl2 0 42f
+CLR2 rwl2 0 55f
+XLW3 0 wl3 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR3 0 rwl3 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW3 wl3 0 42f
+CLR3 rwl3 0 55f
+XLW4 0 wl4 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR4 0 rwl4 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW4 wl4 0 42f
+CLR4 rwl4 0 55f
+XLW5 0 wl5 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR5 0 rwl5 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW5 wl5 0 42f
+CLR5 rwl5 0 55f
+XLW6 0 wl6 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR6 0 rwl6 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW6 wl6 0 42f
+CLR6 rwl6 0 55f
+XLW7 0 wl7 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW7 wl7 0 42f
+CLR7 rwl7 0 55f
+XLW8 0 wl8 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR8 0 rwl8 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW8 wl8 0 42f
+CLR8 rwl8 0 55f
+XLW9 0 wl9 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR9 0 rwl9 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW9 wl9 0 42f
+CLR9 rwl9 0 55f
+XLW10 0 wl10 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR10 0 rwl10 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW10 wl10 0 42f
+CLR10 rwl10 0 55f
+XLW11 0 wl11 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR11 0 rwl11 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW11 wl11 0 42f
+CLR11 rwl11 0 55f
+XLW12 0 wl12 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR12 0 rwl12 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW12 wl12 0 42f
+CLR12 rwl12 0 55f
+XLW13 0 wl13 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR13 0 rwl13 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW13 wl13 0 42f
+CLR13 rwl13 0 55f
+XLW14 0 wl14 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR14 0 rwl14 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW14 wl14 0 42f
+CLR14 rwl14 0 55f
+XLW15 0 wl15 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
+XLR15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
+CLW15 wl15 0 42f
+CLR15 rwl15 0 55f
+XLP vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=31.5 l=0.15
+XLE 0 we 0 0 sky130_fd_pr__nfet_01v8 w=25 l=0.15
+XLEP vdd we vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15
+
+* Accesses, launched at the falling edge before each rising edge (100 ns, then every 20 ns):
+* write row 0 with 1, write row 15 with 0, read both, write row 0 with 0 and row 15 with 1,
+* read row 15, then row 0, so that every read moves Q. CEN rises again after the last read.
+VCLK clk_src 0 PULSE(0 {vdd} 99.95n 0.1n 0.1n 9.9n 20n 9)
+VCEN cen_src 0 PWL(0 {vdd} 90n {vdd} 90.1n 0 250n 0 250.1n {vdd})
+VWEN wen_src 0 PWL(0 {vdd} 90n {vdd} 90.1n 0 130n 0 130.1n {vdd} 170n {vdd} 170.1n 0 210n 0 210.1n {vdd})
+VA a_src 0 PWL(0 0 110n 0 110.1n {vdd} 130n {vdd} 130.1n 0 150n 0 150.1n {vdd} 170n {vdd} 170.1n 0
++ 190n 0 190.1n {vdd} 230n {vdd} 230.1n 0)
+VD d_src 0 PWL(0 0 90n 0 90.1n {vdd} 110n {vdd} 110.1n 0 190n 0 190.1n {vdd})
+XBCLK clk_src 0 0 vio vio clk sky130_fd_sc_hd__buf_2
+XBCEN cen_src 0 0 vio vio cen sky130_fd_sc_hd__buf_2
+XBWEN wen_src 0 0 vio vio wen sky130_fd_sc_hd__buf_2
+XBA0 a_src 0 0 vio vio a0 sky130_fd_sc_hd__buf_2
+XBA1 a_src 0 0 vio vio a1 sky130_fd_sc_hd__buf_2
+XBA2 a_src 0 0 vio vio a2 sky130_fd_sc_hd__buf_2
+XBA3 a_src 0 0 vio vio a3 sky130_fd_sc_hd__buf_2
+XBD0 d_src 0 0 vio vio d0 sky130_fd_sc_hd__buf_2
+VTM tm_src 0 {tm_stress*vdd}
+XBTM tm_src 0 0 vio vio tm_stress sky130_fd_sc_hd__buf_2
+
+.options klu
+.save v(q) v(sae) v(bl) v(blb)
+.tran 0.5n 265n 0 5n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata column.data v(q) v(sae) v(bl) v(blb)
+.endc
+
+.end

@@ -36,34 +36,38 @@ the access sequences in `wimsa/patterns.py`.
 
 ## Results
 
-All figures are from the sign-off run of `make test` on a clean clone of commit d0be381
-(`signoff run -j 6 signoff/wimsa.toml`), simulated on the schematic. Nothing is extracted yet,
-and no figure comes from the model, which is not built yet.
+Every figure comes from the CI run of `make test` on a clean clone of commit 143b0d6. The
+bitcell and macro rows come from `signoff run -j 6 signoff/wimsa.toml`, simulated on the
+schematic (the macro's columns with the extracted wire loads). The column rows come from
+`signoff run -j 6 signoff/wimsa_column.toml`, on the extracted layout. No figure comes from the
+model, which is not built yet.
 
-| Row | Limit | Result | Worst condition |
-|---|---|---|---|
-| read_snm, mean minus 3 sigma, 40 samples | at least 120 mV | 233.5 mV | sf, 1.4 V, 85 C |
-| write_margin, mean minus 3 sigma, 40 samples | at least 150 mV | 433.1 mV | fs, 1.4 V, 0 C |
-| stress_snm_ratio, stress over normal SNM mean | 0.4 to 0.7 | 0.550 (223.4 mV over 406.2 mV) | tt, 1.8 V, 27 C |
-| clock_to_q, 20 fF on Q | at most 8 ns | 4.07 ns | ss, 1.4 V, 0 C |
-| sense_margin, bitline_diff over sa_offset_sigma | at least 6 | 147 (1392 mV over 9.49 mV) | ss, 1.4 V, 0 C |
-| function_typical, errors | 0 bits | 0 | tt |
-| function_corners, errors | 0 bits | 0 at every corner | |
-| checkerboard, errors | 0 bits | 0 at every corner, 1.4 V and 1.95 V | |
-| march_c, BIST_FAIL | 0 | 0 in both modes, BIST_DONE at 3.91 us | tt, 1.8 V, both modes |
-| supply_current | at most 250 uA | 163.3 uA, without the self-test | tt, 1.8 V, 27 C |
-| rwl_sequencing (the project's own row) | 0 cycles | 0 at every corner | |
-| hold_leakage (stretch) | at most 1 nA a bit | 45.2 nA, unmet | ff, 1.95 V, 85 C |
-| checkerboard_1v3 (stretch) | 0 bits | 0 | ss, 1.3 V, 0 C |
-| model_agreement | at most 15% | not built | |
-| bist_bench, bist_reset, bist_route, bist_slack_slow, bist_slack_fast | | not built | |
-| column_area (stretch) | | not drawn | |
+| Row | Limit | Result | Worst condition | Source |
+|---|---|---|---|---|
+| read_snm, mean minus 3 sigma, 40 samples | at least 120 mV | 233.5 mV | sf, 1.4 V, 85 C | schematic |
+| write_margin, mean minus 3 sigma, 40 samples | at least 150 mV | 433.1 mV | fs, 1.4 V, 0 C | schematic |
+| stress_snm_ratio, stress over normal SNM mean | 0.4 to 0.7 | 0.550 (223.4 mV over 406.2 mV) | tt, 1.8 V, 27 C | schematic |
+| clock_to_q, 20 fF on Q | at most 8 ns | 3.41 ns | ss, 1.4 V, 0 C | schematic, extracted wire |
+| sense_margin, bitline_diff over sa_offset_sigma | at least 6 | 34.6 (345.4 mV over 9.97 mV) | ss, 1.4 V, 0 C | schematic, extracted wire |
+| function_typical, errors | 0 bits | 0 | tt | schematic, extracted wire |
+| function_corners, errors | 0 bits | 0 at every corner | | schematic, extracted wire |
+| checkerboard, errors | 0 bits | 0 at every corner, 1.4 V and 1.95 V | | schematic, extracted wire |
+| march_c, BIST_FAIL | 0 | 0 in both modes, BIST_DONE at 3.91 us | tt, 1.8 V, both modes | schematic, extracted wire |
+| supply_current | at most 250 uA | 199.4 uA, without the self-test | tt, 1.8 V, 27 C | schematic, extracted wire |
+| rwl_sequencing (the project's own row) | 0 cycles | 0 at every corner | | schematic, extracted wire |
+| hold_leakage (stretch) | at most 1 nA a bit | 44.2 nA, unmet | ff, 1.95 V, 85 C | schematic, extracted wire |
+| checkerboard_1v3 (stretch) | 0 bits | 0 | ss, 1.3 V, 0 C | schematic, extracted wire |
+| column_function, errors | 0 bits | 0 at every corner | | extracted column |
+| column_area (stretch) | | 1,038.7 um2 | | layout |
+| model_agreement | at most 15% | not built | | |
+| bist_bench, bist_reset, bist_route, bist_slack_slow, bist_slack_fast | | not built | | |
 
-The supply current was measured without the self-test's gate-level netlist, which is not
-synthesised yet, so the row still lacks the self-test's clock load (listed in
-`signoff/pending`). The bitline differential at SAE is large because a 16-cell bitline
-falls at several volts a nanosecond with this cell, and the replica timing has not been tuned
-for speed yet.
+The supply current rose from 163 uA to 199 uA with the extracted wire loads and the stronger
+SAE driver. It still lacks the self-test's gate-level netlist, which is not synthesised yet,
+so the row lacks the self-test's clock load (listed in `signoff/pending`). At SAE the
+differential is now 272 mV to 414 mV at every corner in both modes, with the low bitline above
+0.99 V (`doc/tables/read_timing.rst`, from `make read-timing` at commit 2ec677d, whose
+circuits and macro bench are those of 143b0d6).
 
 Only SIGNOFF PASS is signed off. The rows that are not met, and the parts that are not built,
 are listed with their reasons in `signoff/pending`, which CI prints.
@@ -78,7 +82,13 @@ list.
 | Command | What it does |
 |---|---|
 | `make macro` | The main job: the macro bench (power-up, writes, reads, stress reads, supply current, leakage) at the typical corner |
-| `make test` | Builds the self-test model from source, checks the generated netlists, runs pytest and then the whole sign-off, and prints `signoff/pending` |
+| `make layout` | Draws the critical column into `build/gds/wimsa_column.gds` (`make layout-picture` redraws `doc/wimsa_column_layout.png`) |
+| `make test` | Builds the self-test model and the column's GDS from source, checks the generated netlists, runs pytest and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make read-timing` | The macro bench at every corner, and the read-timing table in `doc/tables/read_timing.rst` |
+| `make crossings` | The shortest bench of each block at the crossings of the supply and temperature ranges, into `doc/tables/crossings.rst` |
+| `make mismatch` | The column bench with 20 mismatch samples at ss and fs in both modes, against the offset sigma, into `doc/tables/mismatch.rst` |
+
+The last three run outside CI and name the commit that they simulated in their table.
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -108,34 +118,62 @@ that follows a falling edge.
 ## Access cycle
 
 Precharge and equalization run while CLK is low. At the rising edge the registers take the
-inputs, PCH_B rises, and the word-line enable rises four gate delays later, once the registered
-address has passed the predecoders. In a normal read RWL rises ahead of WL and falls after it.
-The replica column's six active cells pull the replica bitline down, and SAE rises when it
-passes the trip point of the SAE driver. The isolation devices then turn off, the latch
+inputs, PCH_B rises, and the word-line enable rises eight gate delays later, once the registered
+address and the chip enable have passed the predecoders. In a normal read RWL rises ahead of WL
+and falls after it. The dummy row opens with the selected row, and all 16 cells of the replica
+column pull the replica bitline down. SAE rises when the replica bitline passes the trip point
+of the SAE driver, while the low bitline is still falling (a differential of 270 mV to 420 mV
+at SAE, see `doc/tables/read_timing.rst`). The isolation devices then turn off, the latch
 resolves, and the output latch takes the result. In a write the drivers pull one bitline of
 each pair low while WL is high, and RWL and SAE stay low. WL stays high until the falling edge,
 and PCH_B falls only after the dummy word line at the far end of the array has fallen.
 
+## Critical column layout
+
+The critical column (16 cells, precharge and sense amplifier) is drawn by
+`layout/wimsa_column.py` with klayout.db under the kit's logic rules, and checked, matched and
+extracted by `signoff run signoff/wimsa_column.toml` (KLayout and Magic DRC, Magic and netgen
+LVS, capacitance extraction). Its bounding box is 10.16 um by 102.2 um (1,038.7 um2), with
+4.6 um a cell row. The sense amplifier's input pair is four fingers a side in ABBA order with
+dummies at both ends. The column bench (`benches/column.sp`) runs the extracted column with the
+schematic control, decoder, replica, write driver and the other columns' loads, and writes and
+reads both values in rows 0 and 15 at every corner, in either mode (`tm_stress`).
+
+![Critical column](doc/wimsa_column_layout.png)
+
+The macro, checkerboard and march benches still simulate the column's schematic, loaded with
+the extracted wire (15.5 fF a bitline, 2.8 fF a word line and 3.7 fF a read word line in each
+column). A macro run with the extracted column took 381 s of CPU and 4.6 GB at tt, against
+263 s and 3.3 GB with the schematic, so six such runs no longer fit the machine beside each
+other. This is listed in `signoff/pending`.
+
 ## Simulation time
 
-The kit's device models give every transistor its own body nodes, so the full macro (3,944
-devices) is a slow circuit. Every macro deck uses the KLU solver. On the first macro, a 180 ns
-run took 76 s with KLU against 128 s with ngspice's default sparse solver. The figures below are
-for one single-threaded ngspice run. The first row is CPU time from `time`, and the others are
-the wall times of runs in the sign-off run above, with six runs sharing 8 cores.
+The kit's device models give every transistor its own body nodes, so the full macro (about
+3,900 devices) is a slow circuit. Every macro deck uses the KLU solver. The figures below are
+wall times of single-threaded ngspice runs in the CI run of commit 143b0d6, with six runs
+sharing 8 cores.
 
-| Run | Simulated time | Time | Per 20 ns clock period |
-|---|---|---|---|
-| First full-macro run: macro bench, tt, sparse solver | 500 ns (15 accesses, power-up and a stopped clock) | 294 s CPU | 11.8 s |
-| macro bench, tt, KLU | 500 ns | 204 s | 8.2 s |
-| checkerboard, tt, 1.4 V, KLU | 1480 ns (64 accesses) | 695 s | 9.4 s |
-| march, tt, KLU, with the self-test in d_cosim | 3950 ns (192 accesses) | 3,152 s (stress mode off) and 3,173 s (on) | 16.0 s |
+| Run | Simulated time | Time | Per 20 ns clock period | Step control |
+|---|---|---|---|---|
+| macro bench, tt | 500 ns | 903 s | 36 s | 50 ps step limit, no bypass |
+| checkerboard, tt, 1.4 V | 1480 ns (64 accesses) | 809 s | 10.9 s | 5 ns step limit, device bypass |
+| march, tt, with the self-test in d_cosim | 3950 ns (192 accesses) | 2,499 s (stress mode off) and 2,434 s (on) | 12.7 s | 5 ns step limit, device bypass, xtrtol=7 |
 
-The whole CI run (`.ci/run` on a clean clone) took 71 minutes of wall time on 8 cores (250 minutes of user CPU time). A
-full-macro run holds about 3.3 GB, so `make test` runs at most six simulations at once.
+The macro bench measures the bitline differential at SAE and clock_to_q, and a coarser step
+misplaced SAE against the falling bitline by up to 0.1 ns, so it runs about four times slower
+than the other decks a period. In a deck with XSPICE devices ngspice lowers trtol from 7 to 1,
+so the march deck sets `xtrtol=7`. Both configurations ran in sequence: the sign-off of
+`signoff/wimsa.toml` took 78 minutes of wall time for its spec group on 8 cores, and the whole CI
+run (`.ci/run` on a clean clone) took 84 minutes of wall time and 399 minutes of user CPU. Its
+verdicts were SIGNOFF OPEN for `signoff/wimsa.toml` and SIGNOFF PASS for
+`signoff/wimsa_column.toml`. A full-macro
+run holds about 3.4 GB, so `make test` runs at most six simulations at once. On a 2-core machine
+the same run would not finish within CI's 120 minutes, which is listed in `signoff/pending`.
 
 ## Documents
 
 - `doc/design_review.rst`: the review table of the plan, with the test or run that covers each
   finding.
 - `doc/design_notes.rst`: the design failures met so far, with their causes and fixes.
+- `doc/tables/read_timing.rst`: the read timing at every corner in both modes, from `make read-timing`.
