@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 GENERATED := spice/wimsa_column.spice spice/wimsa_macro.spice benches/macro.sp benches/checkerboard.sp
 
-.PHONY: layout layout-picture test cosim netlists check-generated deps pytest macro signoff read-timing crossings mismatch
+.PHONY: layout merged layout-picture test cosim netlists check-generated deps pytest macro signoff read-timing crossings mismatch
 
 # Build from source, run the unit tests, then the whole sign-off
 test: cosim layout check-generated pytest signoff
@@ -19,6 +19,15 @@ layout: build/gds/wimsa_column.gds
 
 build/gds/wimsa_column.gds: layout/wimsa_column.py spice/wimsa_bitcell.spice spice/wimsa_precharge.spice spice/wimsa_sense_amp.spice
 	$(PYTHON_EXE) layout/wimsa_column.py
+
+# The column that the macro benches simulate: Magic's extraction of the drawn column, taken by
+# signoff's own extractor, with its parallel fingers written as one instance each
+merged: build/merged/wimsa_column.spice
+
+build/merged/wimsa_column.spice: build/gds/wimsa_column.gds spice/wimsa_column.spice wimsa/fingers.py
+	signoff extract signoff/wimsa_column.toml wimsa_column
+	mkdir -p build/merged
+	$(PYTHON) -m wimsa.fingers build/extracted/wimsa_column.spice $@
 
 # Redraw the committed picture of the column
 layout-picture:
@@ -52,13 +61,13 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Main job: the whole macro at the typical corner
-macro:
+macro: merged
 	signoff sim $(CONFIG) macro --corner tt
 
 # Whole sign-off, then the open items, whatever the verdict. A full-macro run was measured
 # at about 3.3 GB resident, so at most six run at once on a 24 GB machine.
 SIGNOFF_JOBS ?= 6
-signoff: cosim layout
+signoff: cosim layout merged
 	status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -67,11 +76,11 @@ SWEEP_JOBS ?= 6
 LABEL = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches signoff || echo +changes)
 
 # Read timing of the macro at every corner, both modes
-read-timing:
+read-timing: merged
 	$(PYTHON) -m wimsa.sweeps timing build/sweeps/timing doc/tables/read_timing.rst --label $(LABEL) -j 5
 
 # Shortest bench of each block at the crossings of the specification's ranges
-crossings: cosim layout
+crossings: cosim layout merged
 	$(PYTHON) -m wimsa.sweeps crossings build/sweeps/crossings doc/tables/crossings.rst --label $(LABEL) -j $(SWEEP_JOBS)
 
 # Column bench with 20 mismatch samples at ss and fs in both modes, against the offset sigma

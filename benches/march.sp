@@ -1,6 +1,5 @@
 Wimsa March C- self-test on the transistor macro
 
-.include ../spice/wimsa_column.spice
 .include ../spice/wimsa_macro.spice
 
 * Skip the evaluation of devices whose bias has not moved

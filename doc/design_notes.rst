@@ -136,3 +136,27 @@ The extraction gives 15.5 fF of wire on each bitline, against the 8 fF estimate,
 figures as wire loads, which made the read slower than the replica: SAE fired before the low
 bitline began to fall at every corner (a differential of 14 mV to 76 mV in a 50 ps step run),
 until the dummy row's lead was removed.
+
+Extracted column in the macro
+-----------------------------
+
+Each instance of a kit transistor holds its own copy of the kit's binned models, and Magic writes
+every finger of a wide device as an instance of its own. The extracted column as extracted made a
+macro run at tt take 381 s of CPU and 4.6 GB, so six runs no longer fitted the machine. The
+macro, checkerboard and march benches now simulate the extraction with the parallel fingers of
+each device merged into one instance of m fingers (make merged: 267 instances to 171), and a
+macro run at ss holds 3.35 GB.
+
+With the extracted column in place of the schematic, the low bitline at ss, 1.4 V, 0 C was down
+to 0.553 V at SAE in a normal read (below half VDD), while stress reads were on time. The
+extraction couples WL and RWL by 1.2 fF a column, more than WL's 0.81 fF to ground, so in a
+normal read, where RWL rises first, RWL lifts WL and the row opens about 0.25 ns earlier than in
+a stress read. The replica's dummy word lines had their loads to ground only, so DWL rose at the
+same time in both modes and SAE came late in normal reads. The dummy loads are now split as in
+the drawn row (26 fF on DWL, 40 fF on DRWL and 19 fF between them), and the low bitline at SAE
+is 1.025 V at ss in normal reads (run named in the read-timing table).
+
+SAE to Q is 1.08 ns at ss on the extracted column against 0.585 ns on the schematic: the latch
+nodes SL and SLB extract at 4.25 fF to each other and 3.26 fF and 2.76 fF to ground, which
+the schematic did not carry. This is not mended, and with CLK to WL at about 2.4 ns clock_to_q
+is about 4.2 ns at ss against the aim of 3 ns (the specification allows 8 ns).

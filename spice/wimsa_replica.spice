@@ -40,9 +40,13 @@ XPC RBL RBLB PCH_B VDD wimsa_precharge
 * RBLB wire. RBL has no added load: its own cells, precharge and the first gate of the driver.
 CRBLB RBLB VSS 10f
 
-* dummy word-line wire, as for a row of 16 drawn columns
-CDWL DWL VSS 45f
-CDRWL DRWL VSS 59f
+* dummy word-line wire, as for a row of 16 drawn columns. The extracted column gives each
+* column 2.8 fF of WL wire and 3.7 fF of RWL wire, of which 1.2 fF is WL to RWL, so the
+* pair is coupled here as in the drawn row: in a normal read RWL rises first and lifts WL,
+* and DWL must gain the same lead over the stress read as WL does
+CDWL DWL VSS 26f
+CDRWL DRWL VSS 40f
+CDWLRWL DWL DRWL 19f
 
 * read enable for the driver, settled long before DWL rises
 XRI1 READ READ_B VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
