@@ -57,71 +57,88 @@ CWE we 0 20f
 * Word lines, precharge and write enable also load the other 15 columns. The gate
 * loads are their access (15 x 1.6 um), read foot (15 x 3.0 um), precharge (15 x 2.1 um)
 * and write-driver input (15 x 3.36 um) devices, and the wire is 15 times the extracted
-* column's (2.8 fF a word line, 3.7 fF a read word line).
+* column's (2.8 fF a word line, 3.7 fF a read word line, of which 1.2 fF is between the two,
+* so that RWL lifts WL in a normal read as it does in the macro).
 XLW0 0 wl0 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW0 wl0 0 42f
-CLR0 rwl0 0 55f
+CLW0 wl0 0 24f
+CLR0 rwl0 0 37f
+CLWR0 wl0 rwl0 18f
 XLW1 0 wl1 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW1 wl1 0 42f
-CLR1 rwl1 0 55f
+CLW1 wl1 0 24f
+CLR1 rwl1 0 37f
+CLWR1 wl1 rwl1 18f
 XLW2 0 wl2 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR2 0 rwl2 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW2 wl2 0 42f
-CLR2 rwl2 0 55f
+CLW2 wl2 0 24f
+CLR2 rwl2 0 37f
+CLWR2 wl2 rwl2 18f
 XLW3 0 wl3 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR3 0 rwl3 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW3 wl3 0 42f
-CLR3 rwl3 0 55f
+CLW3 wl3 0 24f
+CLR3 rwl3 0 37f
+CLWR3 wl3 rwl3 18f
 XLW4 0 wl4 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR4 0 rwl4 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW4 wl4 0 42f
-CLR4 rwl4 0 55f
+CLW4 wl4 0 24f
+CLR4 rwl4 0 37f
+CLWR4 wl4 rwl4 18f
 XLW5 0 wl5 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR5 0 rwl5 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW5 wl5 0 42f
-CLR5 rwl5 0 55f
+CLW5 wl5 0 24f
+CLR5 rwl5 0 37f
+CLWR5 wl5 rwl5 18f
 XLW6 0 wl6 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR6 0 rwl6 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW6 wl6 0 42f
-CLR6 rwl6 0 55f
+CLW6 wl6 0 24f
+CLR6 rwl6 0 37f
+CLWR6 wl6 rwl6 18f
 XLW7 0 wl7 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW7 wl7 0 42f
-CLR7 rwl7 0 55f
+CLW7 wl7 0 24f
+CLR7 rwl7 0 37f
+CLWR7 wl7 rwl7 18f
 XLW8 0 wl8 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR8 0 rwl8 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW8 wl8 0 42f
-CLR8 rwl8 0 55f
+CLW8 wl8 0 24f
+CLR8 rwl8 0 37f
+CLWR8 wl8 rwl8 18f
 XLW9 0 wl9 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR9 0 rwl9 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW9 wl9 0 42f
-CLR9 rwl9 0 55f
+CLW9 wl9 0 24f
+CLR9 rwl9 0 37f
+CLWR9 wl9 rwl9 18f
 XLW10 0 wl10 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR10 0 rwl10 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW10 wl10 0 42f
-CLR10 rwl10 0 55f
+CLW10 wl10 0 24f
+CLR10 rwl10 0 37f
+CLWR10 wl10 rwl10 18f
 XLW11 0 wl11 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR11 0 rwl11 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW11 wl11 0 42f
-CLR11 rwl11 0 55f
+CLW11 wl11 0 24f
+CLR11 rwl11 0 37f
+CLWR11 wl11 rwl11 18f
 XLW12 0 wl12 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR12 0 rwl12 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW12 wl12 0 42f
-CLR12 rwl12 0 55f
+CLW12 wl12 0 24f
+CLR12 rwl12 0 37f
+CLWR12 wl12 rwl12 18f
 XLW13 0 wl13 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR13 0 rwl13 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW13 wl13 0 42f
-CLR13 rwl13 0 55f
+CLW13 wl13 0 24f
+CLR13 rwl13 0 37f
+CLWR13 wl13 rwl13 18f
 XLW14 0 wl14 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR14 0 rwl14 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW14 wl14 0 42f
-CLR14 rwl14 0 55f
+CLW14 wl14 0 24f
+CLR14 rwl14 0 37f
+CLWR14 wl14 rwl14 18f
 XLW15 0 wl15 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.15
 XLR15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 w=45 l=0.15
-CLW15 wl15 0 42f
-CLR15 rwl15 0 55f
+CLW15 wl15 0 24f
+CLR15 rwl15 0 37f
+CLWR15 wl15 rwl15 18f
 XLP vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=31.5 l=0.15
 XLE 0 we 0 0 sky130_fd_pr__nfet_01v8 w=25 l=0.15
 XLEP vdd we vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15
@@ -146,9 +163,12 @@ XBD0 d_src 0 0 vio vio d0 sky130_fd_sc_hd__buf_2
 VTM tm_src 0 {tm_stress*vdd}
 XBTM tm_src 0 0 vio vio tm_stress sky130_fd_sc_hd__buf_2
 
+* SAE is timed against a bitline that falls by volts a nanosecond: a 50 ps step limit, as in
+* the macro bench (with a 5 ns limit a mismatch sample at ss read two wrong bits that it reads
+* right at 50 ps)
 .options klu
 .save v(q) v(sae) v(bl) v(blb)
-.tran 0.5n 265n 0 5n
+.tran 0.5n 265n 0 50p
 
 .control
 run

@@ -129,15 +129,20 @@ exists.
      - serious
      - All 16 replica cells on the dummy word line with no added RBL load, an inverter, NAND
        and 48 um pfet SAE driver, and a word-line enable that is always the last input of the
-       row gates. SAE now fires on the falling bitline: see the read-timing table.
+       row gates. With the extracted column in the macro, the dummy word lines carry the
+       drawn row's WL-to-RWL coupling, so that DWL leads in a normal read as WL does. SAE
+       now fires on the falling bitline: see the read-timing table.
      - read-timing table (`make read-timing`), macro bench (rows clock_to_q, bitline_diff and
        the goal sense_margin).
    * - R5
      - SAE to Q took about 1.0 ns and Q rose in about 0.7 ns into 20 fF at ss.
      - minor
      - Wider Q driver (4.0 um pfet, 2.0 um nfet), asymmetric output keeper and resized set
-       stacks with the same 7.0 um of SAE gate. At ss SAE to Q is now 0.6 ns to 0.7 ns and Q
-       rises in about 0.3 ns.
+       stacks with the same 7.0 um of SAE gate. At ss SAE to Q became 0.6 ns on the
+       schematic and Q rises in about 0.3 ns. On the extracted column SAE to Q is 1.1 ns at ss,
+       because the latch nodes carry coupling that the schematic lacks; this is not mended,
+       and clock_to_q at ss misses the aim of 3 ns (design notes, Extracted column in the
+       macro).
      - macro bench (row clock_to_q), read-timing table.
    * - R6
      - The isolation devices' turn-off kicks the high bitline down by about 70 mV, which the

@@ -141,11 +141,12 @@ reads both values in rows 0 and 15 at every corner, in either mode (`tm_stress`)
 
 ![Critical column](doc/wimsa_column_layout.png)
 
-The macro, checkerboard and march benches still simulate the column's schematic, loaded with
-the extracted wire (15.5 fF a bitline, 2.8 fF a word line and 3.7 fF a read word line in each
-column). A macro run with the extracted column took 381 s of CPU and 4.6 GB at tt, against
-263 s and 3.3 GB with the schematic, so six such runs no longer fit the machine beside each
-other. This is listed in `signoff/pending`.
+The macro, checkerboard and march benches simulate this extraction in all 16 columns, with
+the parallel fingers of each device written as one instance of m fingers (`make merged`,
+`wimsa/fingers.py`; 267 instances become 171). Each instance of a kit transistor carries its own
+copy of the kit's binned models, and with Magic's fingers as written a macro run took 4.6 GB
+and 381 s of CPU at tt, too much for six runs beside each other; with the fingers merged it
+holds 3.35 GB.
 
 ## Simulation time
 
