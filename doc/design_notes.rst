@@ -156,6 +156,14 @@ same time in both modes and SAE came late in normal reads. The dummy loads are n
 the drawn row (26 fF on DWL, 40 fF on DRWL and 19 fF between them), and the low bitline at SAE
 is 1.025 V at ss in normal reads (run named in the read-timing table).
 
+The first mismatch sweep of the column bench after this change read 8 wrong bits in 6 of 20
+samples at ss in normal reads, with a lowest differential of 14 mV (65 mV without mismatch).
+The column bench loads its word lines with the other 15 columns' wire to ground, so its row
+had no WL lead while the replica now had one, and SAE came early in normal reads. The bench's
+5 ns step limit added to it: one failing sample read right, at 51 mV, when rerun with a 50 ps
+limit. The bench's row loads now carry the same 1.2 fF a column between WL and RWL, and it runs
+with the macro bench's 50 ps limit: 284 mV at ss and 218 mV at fs without mismatch.
+
 SAE to Q is 1.08 ns at ss on the extracted column against 0.585 ns on the schematic: the latch
 nodes SL and SLB extract at 4.25 fF to each other and 3.26 fF and 2.76 fF to ground, which
 the schematic did not carry. This is not mended, and with CLK to WL at about 2.4 ns clock_to_q
