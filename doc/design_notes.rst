@@ -168,3 +168,39 @@ SAE to Q is 1.08 ns at ss on the extracted column against 0.585 ns on the schema
 nodes SL and SLB extract at 4.25 fF to each other and 3.26 fF and 2.76 fF to ground, which
 the schematic did not carry. This is not mended, and with CLK to WL at about 2.4 ns clock_to_q
 is about 4.2 ns at ss against the aim of 3 ns (the specification allows 8 ns).
+
+Macro bench step control with the extracted column
+---------------------------------------------------
+
+The macro bench's 50 ps step limit is its largest cost in CI, so coarser step control was
+tried on the macro bench at ss, 1.4 V, 0 C with the merged extracted column (about seven runs
+sharing 8 cores, wall times of each run):
+
+========================  ===========  ==========  ============  ======  ==========
+Step control              clock_to_q   diff at     CLK to WL     Time    Wall time
+                          (ns)         SAE (mV)    (ns)          points  (min)
+========================  ===========  ==========  ============  ======  ==========
+50 ps limit               3.908        297.5       2.12 to 2.33  10,315  11
+50 ps limit, bypass       3.908        295.9       2.12 to 2.33  10,315  9.3
+0.1 ns limit, bypass      4.010        309.8       2.20 to 2.22  5,413   5.5
+0.2 ns limit, bypass      4.167        315.1       2.25 to 2.37  3,134   4.1
+========================  ===========  ==========  ============  ======  ==========
+
+A coarser limit moves the word line's edge by up to 0.25 ns and clock_to_q by up to 0.26 ns,
+and the differential at SAE with it, and device bypass alone saves 15% of the time but moved
+leakage_per_bit from 0.353 nA to 0.320 nA (10%). The macro bench stays at 50 ps without
+bypass. The checkerboard and march decks only read bits, and keep their 5 ns limit with bypass.
+
+Crossings
+---------
+
+At fs, 1.95 V, 0 C the read SNM was not measured in 38 of 40 samples, and at sf, 1.95 V,
+0 C in one: the forced-node transfer curve of the read butterfly jumped from 0.99 V up to
+1.78 V and back within 15 mV of the forced node. The half-cell is bistable there. Its read
+device on the forced side carries the forced node's current into the shared foot X, which
+weakens the other read device's pull-down of the response node. With fast n devices at 1.95 V
+this loop's gain passes one in most samples, and the DC sweep lands on either branch. The SNM post rejected
+the curve as not monotonic. It now takes a curve that is two-valued over at most 2% of its
+sweep as the band between its lower and upper envelope and measures each lobe on the branch
+that makes it smaller; a wider two-valued stretch is still rejected. The cell itself was not
+changed.

@@ -72,6 +72,28 @@ def test_cell_snm_takes_the_smaller_lobe_on_either_side(tmp_path):
         assert snm == pytest.approx(0.5, abs=0.002)
 
 
+# a fold: the sweep jumps between two branches over a few millivolts
+
+def test_narrow_fold_measures_each_lobe_on_its_worse_branch():
+    # the Q-forced curve falls at 0.900 V, but one point at 0.920 V lies on the upper branch
+    forced, response = step_inverter(0.9)
+    response = response.copy()
+    response[920] = 1.8
+    folded = margins((forced, response), step_inverter(0.9))
+    lower = margins(step_inverter(0.9), step_inverter(0.9))
+    upper = margins(step_inverter(0.921), step_inverter(0.9))
+    assert folded == pytest.approx((min(lower[0], upper[0]), min(lower[1], upper[1])), abs=0.002)
+    assert folded[1] < lower[1] - 0.015
+
+
+def test_fold_wider_than_its_tolerance_is_rejected():
+    forced, response = step_inverter(0.9)
+    response = response.copy()
+    response[940] = 1.8
+    with pytest.raises(DataError, match="two-valued over 40.0 mV"):
+        transfer_curve(forced, response, "test")
+
+
 # inputs that must fail
 
 def test_rising_curve_is_rejected():

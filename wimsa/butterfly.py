@@ -4,13 +4,24 @@ import numpy as np
 
 from wimsa.data import DataError, read_columns
 
-# A transfer curve may rise by this share of its sweep before it is rejected.
+# A transfer curve may rise by this share of its sweep before it counts as two-valued.
 # Smaller rises are solver noise on the flat shoulders and are clipped.
 RISE_TOLERANCE = 0.02
 
+# A two-valued stretch may span at most this share of the sweep in the forced node.
+# In a read the forced half-cell is bistable over a few millivolts: the other read
+# device feeds the forced node's current into the shared foot X, which weakens the
+# pull-down that sets the response. The DC sweep then jumps between the two branches
+# (15 mV wide at fs, 1.95 V, 0 C). A wider stretch is no such fold and is rejected.
+FOLD_TOLERANCE = 0.02
+
 
 def transfer_curve(forced, response, label):
-    """Check one inverter transfer curve and return it made non-increasing."""
+    """Check one inverter transfer curve and return its lower and upper envelope.
+
+    Both envelopes are non-increasing. They are the same curve unless the sweep
+    jumps between the two branches of a narrow fold.
+    """
     forced = np.asarray(forced, dtype=float)
     response = np.asarray(response, dtype=float)
     if forced.shape != response.shape or forced.ndim != 1:
@@ -27,12 +38,17 @@ def transfer_curve(forced, response, label):
     if np.ptp(response) < 0.5 * span:
         raise DataError(f"{label}: response swings {np.ptp(response):.3f} V over a {span:.3f} V sweep")
 
-    # reject a curve that climbs back above its own running minimum
-    floor = np.minimum.accumulate(response)
-    rise = np.max(response - floor)
-    if rise > RISE_TOLERANCE * span:
-        raise DataError(f"{label}: not monotonic, rises {1000 * rise:.1f} mV after falling")
-    return floor
+    # the lower envelope is the running minimum, the upper one the running maximum from the end
+    lower = np.minimum.accumulate(response)
+    upper = np.maximum.accumulate(response[::-1])[::-1]
+    two_valued = forced[(upper - lower) > RISE_TOLERANCE * span]
+    if two_valued.size and np.ptp(two_valued) > FOLD_TOLERANCE * span:
+        rise = np.max(response - lower)
+        raise DataError(f"{label}: not monotonic, rises {1000 * rise:.1f} mV after falling, "
+                        f"two-valued over {1000 * np.ptp(two_valued):.1f} mV of the forced node")
+    if not two_valued.size:
+        upper = lower
+    return lower, upper
 
 
 def lobe_margins(q_forced, qb_response, qb_forced, q_response):
@@ -41,13 +57,19 @@ def lobe_margins(q_forced, qb_response, qb_forced, q_response):
     The first curve is QB against a forced Q and the second is Q against a
     forced QB, both drawn in the (Q, QB) plane. The square's diagonal lies on
     a line QB = Q + c, and its side is the distance in Q between the two
-    curves along that line.
+    curves along that line. Where a curve is two-valued over a narrow fold,
+    each lobe takes the smallest square over the envelopes of both curves.
     """
     x_first = np.asarray(q_forced, dtype=float)
-    y_first = transfer_curve(q_forced, qb_response, "Q-forced curve")
+    firsts = transfer_curve(q_forced, qb_response, "Q-forced curve")
     y_second = np.asarray(qb_forced, dtype=float)
-    x_second = transfer_curve(qb_forced, q_response, "QB-forced curve")
+    seconds = transfer_curve(qb_forced, q_response, "QB-forced curve")
+    pairs = [single_margins(x_first, y_first, y_second, x_second) for y_first in firsts for x_second in seconds]
+    return min(pair[0] for pair in pairs), min(pair[1] for pair in pairs)
 
+
+def single_margins(x_first, y_first, y_second, x_second):
+    """Lobe squares of two non-increasing curves, as lobe_margins returns them."""
     # place every point on its diagonal
     c_first = y_first - x_first
     c_second = y_second - x_second
