@@ -166,7 +166,10 @@ exists.
      - ngspice lowers trtol to 1 in a deck with XSPICE devices, which more than doubled the
        march deck's time points. The march deck sets xtrtol=7, and the march and checkerboard
        decks use device bypass and a 5 ns step limit. The macro bench needs a 50 ps step limit
-       for its timing figures, which costs about four times its old CPU. Not closed: the
-       extracted column costs another 45% of CPU and 1.3 GB a run, so it is not yet in the
-       macro benches.
+       for its timing figures, which costs about four times its old CPU; coarser limits and
+       device bypass moved clock_to_q by up to 0.26 ns and leakage by 10% (design notes,
+       Macro bench step control with the extracted column). The extracted column is in the
+       macro benches with its parallel fingers merged (267 instances to 171), which brought a
+       run from 4.6 GB to 3.35 GB. Not closed: CPU is still above what a 2-core machine
+       finishes within 120 minutes.
      - CI run time in the README's simulation-time table, listed in signoff/pending.

@@ -72,6 +72,37 @@ circuits and macro bench are those of 143b0d6).
 Only SIGNOFF PASS is signed off. The rows that are not met, and the parts that are not built,
 are listed with their reasons in `signoff/pending`, which CI prints.
 
+## Crossings and mismatch
+
+The shortest bench of each block was run once at the crossings of the supply and temperature
+ranges (`make crossings`, `doc/tables/crossings.rst`): ss at 1.4 V and 85 C, ff at 1.4 V at
+0 C and 85 C, ff at 1.95 V and 0 C, and sf and fs at 1.95 V at 0 C and 85 C. The macro bench
+stands for the decoder, control and replica, and simulates the extracted column in all 16
+columns. The bitcell and sense amplifier benches run their 40 mismatch samples, and the
+column bench runs the extracted column alone. Every block works at every crossing: no bench
+reads a wrong bit, RWL is sequenced in every cycle, the read SNM is at least 266 mV (ff,
+1.4 V, 85 C), the write margin at least 503 mV, the differential at SAE at least 264 mV, and
+clock_to_q at most 3.41 ns (ss, 1.4 V, 85 C). The table keeps signoff's status words, which
+call the macro bench's rows schematic; its 16 columns are the extracted column with merged
+fingers, and the rest of the macro is schematic. The macro uses no kit resistor or capacitor,
+so the crossing of passives against transistors has no case.
+
+Three figures of the table lie outside their rows' conditions and are listed here as read.
+The supply current is 254 uA to 282 uA at 1.95 V against the 250 uA that the specification
+sets at tt, 1.8 V, 27 C, where it is met. The hold leakage passes 1 nA a bit at ff, 1.4 V,
+85 C (15.0 nA), ff, 1.95 V, 0 C (1.09 nA), sf, 1.95 V, 85 C (2.05 nA) and fs, 1.95 V, 85 C
+(17.2 nA), beside its own unmet stretch row. The ratio of the stress-mode SNM to the normal
+one runs from 0.38 (sf, 1.95 V, 85 C) to 0.69 (ss, 1.4 V, 85 C), against the 0.4 to 0.7
+that the specification sets at tt, 1.8 V, 27 C. At fs and sf, 1.95 V, 0 C the SNM
+measurement first failed on a two-valued read curve, and those bitcell runs were repeated
+after its mend (see the design notes).
+
+The column bench was run with 20 mismatch samples at ss and fs in both modes (`make
+mismatch`, `doc/tables/mismatch.rst`), with the sense amplifier's offset sigma from 40
+samples at the same corner. No sample read a wrong bit. The lowest differential at SAE is
+101 mV, 9.8 times the offset sigma, in a stress read at fs, and 156 mV (15.7 sigma) in a
+normal read at ss.
+
 ## Set-up and commands
 
 The project needs the sign-off command `signoff`, which is installed on the project's machines,
@@ -178,3 +209,5 @@ the same run would not finish within CI's 120 minutes, which is listed in `signo
   finding.
 - `doc/design_notes.rst`: the design failures met so far, with their causes and fixes.
 - `doc/tables/read_timing.rst`: the read timing at every corner in both modes, from `make read-timing`.
+- `doc/tables/crossings.rst`: the shortest bench of each block at the crossings, from `make crossings`.
+- `doc/tables/mismatch.rst`: the column bench's mismatch samples, from `make mismatch`.
