@@ -154,7 +154,7 @@ normal read, where RWL rises first, RWL lifts WL and the row opens about 0.25 ns
 a stress read. The replica's dummy word lines had their loads to ground only, so DWL rose at the
 same time in both modes and SAE came late in normal reads. The dummy loads are now split as in
 the drawn row (26 fF on DWL, 40 fF on DRWL and 19 fF between them), and the low bitline at SAE
-is 1.025 V at ss in normal reads (run named in the read-timing table).
+is 1.018 V at ss in normal reads (run named in the read-timing table).
 
 The first mismatch sweep of the column bench after this change read 8 wrong bits in 6 of 20
 samples at ss in normal reads, with a lowest differential of 14 mV (65 mV without mismatch).

@@ -65,9 +65,10 @@ model, which is not built yet.
 The supply current rose from 163 uA to 199 uA with the extracted wire loads and the stronger
 SAE driver. It still lacks the self-test's gate-level netlist, which is not synthesised yet,
 so the row lacks the self-test's clock load (listed in `signoff/pending`). At SAE the
-differential is now 272 mV to 414 mV at every corner in both modes, with the low bitline above
-0.99 V (`doc/tables/read_timing.rst`, from `make read-timing` at commit 2ec677d, whose
-circuits and macro bench are those of 143b0d6).
+differential is 281 mV to 427 mV in normal reads and 229 mV to 333 mV in stress reads at every
+corner, with the low bitline at 0.98 V or above, and clock_to_q at ss is 3.68 ns in normal reads
+and 3.91 ns in stress reads (`doc/tables/read_timing.rst`, from `make read-timing` at commit
+d9f6342, macro bench on the extracted column).
 
 Only SIGNOFF PASS is signed off. The rows that are not met, and the parts that are not built,
 are listed with their reasons in `signoff/pending`, which CI prints.
@@ -153,7 +154,7 @@ inputs, PCH_B rises, and the word-line enable rises eight gate delays later, onc
 address and the chip enable have passed the predecoders. In a normal read RWL rises ahead of WL
 and falls after it. The dummy row opens with the selected row, and all 16 cells of the replica
 column pull the replica bitline down. SAE rises when the replica bitline passes the trip point
-of the SAE driver, while the low bitline is still falling (a differential of 270 mV to 420 mV
+of the SAE driver, while the low bitline is still falling (a differential of 229 mV to 427 mV
 at SAE, see `doc/tables/read_timing.rst`). The isolation devices then turn off, the latch
 resolves, and the output latch takes the result. In a write the drivers pull one bitline of
 each pair low while WL is high, and RWL and SAE stay low. WL stays high until the falling edge,
