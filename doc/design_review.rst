@@ -170,6 +170,7 @@ exists.
        device bypass moved clock_to_q by up to 0.26 ns and leakage by 10% (design notes,
        Macro bench step control with the extracted column). The extracted column is in the
        macro benches with its parallel fingers merged (267 instances to 171), which brought a
-       run from 4.6 GB to 3.35 GB. Not closed: CPU is still above what a 2-core machine
-       finishes within 120 minutes.
+       run from 4.6 GB to 3.35 GB. Not closed: the clean-clone CI run of 3645f66 took
+       462 minutes of user CPU (95 minutes of wall time on 8 cores), far above the 180 minutes
+       that a 2-core machine finishes within 120 minutes.
      - CI run time in the README's simulation-time table, listed in signoff/pending.

@@ -36,9 +36,10 @@ the access sequences in `wimsa/patterns.py`.
 
 ## Results
 
-Every figure comes from the CI run of `make test` on a clean clone of commit 143b0d6. The
-bitcell and macro rows come from `signoff run -j 6 signoff/wimsa.toml`, simulated on the
-schematic (the macro's columns with the extracted wire loads). The column rows come from
+Every figure comes from the CI run of `make test` on a clean clone of commit 3645f66. The
+bitcell and macro rows come from `signoff run -j 6 signoff/wimsa.toml`. The bitcell rows are
+simulated on the schematic cell. The macro rows are simulated on the schematic blocks with the
+extracted layout of the drawn column in all 16 columns (parallel fingers merged). The column rows come from
 `signoff run -j 6 signoff/wimsa_column.toml`, on the extracted layout. No figure comes from the
 model, which is not built yet.
 
@@ -47,23 +48,23 @@ model, which is not built yet.
 | read_snm, mean minus 3 sigma, 40 samples | at least 120 mV | 233.5 mV | sf, 1.4 V, 85 C | schematic |
 | write_margin, mean minus 3 sigma, 40 samples | at least 150 mV | 433.1 mV | fs, 1.4 V, 0 C | schematic |
 | stress_snm_ratio, stress over normal SNM mean | 0.4 to 0.7 | 0.550 (223.4 mV over 406.2 mV) | tt, 1.8 V, 27 C | schematic |
-| clock_to_q, 20 fF on Q | at most 8 ns | 3.41 ns | ss, 1.4 V, 0 C | schematic, extracted wire |
-| sense_margin, bitline_diff over sa_offset_sigma | at least 6 | 34.6 (345.4 mV over 9.97 mV) | ss, 1.4 V, 0 C | schematic, extracted wire |
-| function_typical, errors | 0 bits | 0 | tt | schematic, extracted wire |
-| function_corners, errors | 0 bits | 0 at every corner | | schematic, extracted wire |
-| checkerboard, errors | 0 bits | 0 at every corner, 1.4 V and 1.95 V | | schematic, extracted wire |
-| march_c, BIST_FAIL | 0 | 0 in both modes, BIST_DONE at 3.91 us | tt, 1.8 V, both modes | schematic, extracted wire |
-| supply_current | at most 250 uA | 199.4 uA, without the self-test | tt, 1.8 V, 27 C | schematic, extracted wire |
-| rwl_sequencing (the project's own row) | 0 cycles | 0 at every corner | | schematic, extracted wire |
-| hold_leakage (stretch) | at most 1 nA a bit | 44.2 nA, unmet | ff, 1.95 V, 85 C | schematic, extracted wire |
-| checkerboard_1v3 (stretch) | 0 bits | 0 | ss, 1.3 V, 0 C | schematic, extracted wire |
+| clock_to_q, 20 fF on Q | at most 8 ns | 3.91 ns (stress read) | ss, 1.4 V, 0 C | schematic, extracted column |
+| sense_margin, bitline_diff over sa_offset_sigma | at least 6 | 29.8 (297.5 mV over 9.97 mV) | ss, 1.4 V, 0 C | schematic, extracted column (offset: schematic sense amplifier) |
+| function_typical, errors | 0 bits | 0 | tt | schematic, extracted column |
+| function_corners, errors | 0 bits | 0 at every corner | | schematic, extracted column |
+| checkerboard, errors | 0 bits | 0 at every corner, 1.4 V and 1.95 V | | schematic, extracted column |
+| march_c, BIST_FAIL | 0 | 0 in both modes, BIST_DONE at 3.91 us | tt, 1.8 V, both modes | schematic, extracted column |
+| supply_current | at most 250 uA | 240.2 uA, without the self-test | tt, 1.8 V, 27 C | schematic, extracted column |
+| rwl_sequencing (the project's own row) | 0 cycles | 0 at every corner | | schematic, extracted column |
+| hold_leakage (stretch) | at most 1 nA a bit | 44.4 nA, unmet | ff, 1.95 V, 85 C | schematic, extracted column |
+| checkerboard_1v3 (stretch) | 0 bits | 0 | ss, 1.3 V, 0 C | schematic, extracted column |
 | column_function, errors | 0 bits | 0 at every corner | | extracted column |
 | column_area (stretch) | | 1,038.7 um2 | | layout |
 | model_agreement | at most 15% | not built | | |
 | bist_bench, bist_reset, bist_route, bist_slack_slow, bist_slack_fast | | not built | | |
 
-The supply current rose from 163 uA to 199 uA with the extracted wire loads and the stronger
-SAE driver. It still lacks the self-test's gate-level netlist, which is not synthesised yet,
+The supply current rose from 199 uA to 240 uA when the extracted column replaced the schematic
+columns with their estimated wire loads. It still lacks the self-test's gate-level netlist, which is not synthesised yet,
 so the row lacks the self-test's clock load (listed in `signoff/pending`). At SAE the
 differential is 281 mV to 427 mV in normal reads and 229 mV to 333 mV in stress reads at every
 corner, with the low bitline at 0.98 V or above, and clock_to_q at ss is 3.68 ns in normal reads
@@ -184,21 +185,23 @@ holds 3.35 GB.
 
 The kit's device models give every transistor its own body nodes, so the full macro (about
 3,900 devices) is a slow circuit. Every macro deck uses the KLU solver. The figures below are
-wall times of single-threaded ngspice runs in the CI run of commit 143b0d6, with six runs
-sharing 8 cores.
+wall times of single-threaded ngspice runs in the CI run of commit 3645f66, with six runs
+sharing 8 cores. Every macro deck simulates the extracted column in all 16 columns.
 
 | Run | Simulated time | Time | Per 20 ns clock period | Step control |
 |---|---|---|---|---|
-| macro bench, tt | 500 ns | 903 s | 36 s | 50 ps step limit, no bypass |
-| checkerboard, tt, 1.4 V | 1480 ns (64 accesses) | 809 s | 10.9 s | 5 ns step limit, device bypass |
-| march, tt, with the self-test in d_cosim | 3950 ns (192 accesses) | 2,499 s (stress mode off) and 2,434 s (on) | 12.7 s | 5 ns step limit, device bypass, xtrtol=7 |
+| macro bench, tt | 500 ns | 1,215 s | 48.6 s | 50 ps step limit, no bypass |
+| checkerboard, tt, 1.4 V | 1480 ns (64 accesses) | 1,191 s | 16.1 s | 5 ns step limit, device bypass |
+| march, tt, with the self-test in d_cosim | 3950 ns (192 accesses) | 2,412 s (stress mode off) and 2,236 s (on) | 12.2 s | 5 ns step limit, device bypass, xtrtol=7 |
 
 The macro bench measures the bitline differential at SAE and clock_to_q, and a coarser step
 misplaced SAE against the falling bitline by up to 0.1 ns, so it runs about four times slower
 than the other decks a period. In a deck with XSPICE devices ngspice lowers trtol from 7 to 1,
 so the march deck sets `xtrtol=7`. Both configurations ran in sequence: the sign-off of
-`signoff/wimsa.toml` took 78 minutes of wall time for its spec group on 8 cores, and the whole CI
-run (`.ci/run` on a clean clone) took 84 minutes of wall time and 399 minutes of user CPU. Its
+`signoff/wimsa.toml` took 87 minutes of wall time for its spec group on 8 cores, and the whole CI
+run (`.ci/run` on a clean clone) took 95 minutes of wall time and 462 minutes of user CPU. The
+march runs started 40 minutes into the spec group, after the macro and most checkerboard runs,
+and set its wall time. Its
 verdicts were SIGNOFF OPEN for `signoff/wimsa.toml` and SIGNOFF PASS for
 `signoff/wimsa_column.toml`. A full-macro
 run holds about 3.4 GB, so `make test` runs at most six simulations at once. On a 2-core machine
