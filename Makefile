@@ -1,18 +1,27 @@
 VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
 COSIM_SOURCES := rtl/wimsa_bist.sv rtl/wimsa_collar.sv rtl/wimsa_bist_cosim.sv
+SELFTEST_SOURCES := rtl/wimsa_bist.sv rtl/wimsa_collar.sv rtl/wimsa_bist_top.sv flow/wimsa_bist/config.mk flow/wimsa_bist/constraint.sdc
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/wimsa.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-GENERATED := spice/wimsa_column.spice spice/wimsa_macro.spice benches/macro.sp benches/checkerboard.sp
+GENERATED := spice/wimsa_column.spice spice/wimsa_macro.spice benches/macro.sp benches/checkerboard.sp benches/standby.sp benches/setup_hold.sp
 
-.PHONY: layout merged layout-picture test cosim netlists check-generated deps pytest macro signoff read-timing crossings mismatch
+.PHONY: layout merged layout-picture test cosim netlists check-generated deps pytest macro signoff read-timing crossings mismatch standby selftest-gates setup-hold
 
 # Build from source, run the unit tests, then the whole sign-off
-test: cosim layout check-generated pytest signoff
+test: cosim selftest-gates layout check-generated pytest signoff
 
 cosim: build/cosim/wimsa_bist_cosim.so
+
+# Synthesise the self-test and its collar, and type out their gate-level netlist for the macro bench
+selftest-gates: build/bist/wimsa_bist_top.spice
+
+build/bist/wimsa_bist_top.spice: $(SELFTEST_SOURCES) flow/bist_flow.py flow/gates_to_spice.py wimsa/stimulus.py
+	rm -rf build/bist/synth
+	$(PYTHON) flow/bist_flow.py --synth-only --work build/bist/synth
+	$(PYTHON) flow/gates_to_spice.py build/bist/synth/results/sky130hd/wimsa_bist/base/1_2_yosys.v $@
 
 # Draw the critical column and its picture
 layout: build/gds/wimsa_column.gds
@@ -61,13 +70,14 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Main job: the whole macro at the typical corner
-macro: merged
+macro: merged selftest-gates
 	signoff sim $(CONFIG) macro --corner tt
 
-# Whole sign-off, then the open items, whatever the verdict. A full-macro run was measured
-# at about 3.3 GB resident, so at most six run at once on a 24 GB machine.
-SIGNOFF_JOBS ?= 6
-signoff: cosim layout merged
+# Whole sign-off, then the open items, whatever the verdict. The macro bench with the
+# self-test's gate-level netlist holds 4.4 GB resident and the other macro decks 3.4 GB, and
+# the five macro-bench corners start together, so at most five runs go at once on 24 GB.
+SIGNOFF_JOBS ?= 5
+signoff: cosim selftest-gates layout merged
 	status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
@@ -76,13 +86,21 @@ SWEEP_JOBS ?= 6
 LABEL = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches signoff || echo +changes)
 
 # Read timing of the macro at every corner, both modes
-read-timing: merged
+read-timing: merged selftest-gates
 	$(PYTHON) -m wimsa.sweeps timing build/sweeps/timing doc/tables/read_timing.rst --label $(LABEL) -j 5
 
 # Shortest bench of each block at the crossings of the specification's ranges
-crossings: cosim layout merged
+crossings: cosim selftest-gates layout merged
 	$(PYTHON) -m wimsa.sweeps crossings build/sweeps/crossings doc/tables/crossings.rst --label $(LABEL) -j $(SWEEP_JOBS)
 
 # Column bench with 20 mismatch samples at ss and fs in both modes, against the offset sigma
 mismatch: layout
 	$(PYTHON) -m wimsa.sweeps mismatch build/sweeps/mismatch doc/tables/mismatch.rst --label $(LABEL) -j $(SWEEP_JOBS)
+
+# Standby current of each block at ff, 1.95 V, 85 C
+standby: merged
+	$(PYTHON) -m wimsa.sweeps standby build/sweeps/standby doc/tables/standby.rst --label $(LABEL)
+
+# Setup and hold of the registered inputs at ss and ff, for the datasheet
+setup-hold:
+	$(PYTHON) -m wimsa.sweeps setup-hold build/sweeps/setup_hold doc/tables/setup_hold.rst --label $(LABEL)

@@ -204,3 +204,17 @@ the curve as not monotonic. It now takes a curve that is two-valued over at most
 sweep as the band between its lower and upper envelope and measures each lobe on the branch
 that makes it smaller; a wider two-valued stretch is still rejected. The cell itself was not
 changed.
+
+Collar hand-over on a short BIST_GO pulse
+-----------------------------------------
+
+A low pulse on BIST_GO that spanned a falling edge of CLK but no rising edge switched the
+collar to the functional pins for one access, while the self-test, which samples BIST_GO at the
+rising edge, never saw the pulse and went on with its march. The macro then registered a host
+access in place of a self-test operation, and a good memory failed the march. A high pulse of
+the same kind in functional mode dropped a host write. The collar sampled BIST_GO on the falling
+edge and the self-test on the rising edge. The collar now samples BIST_GO at the rising edge
+and launches its select from that sample on the falling edge, so the two always agree. The
+self-test's RTL bench (`benches/bist_rtl`) holds both pulses as cases. Functional accesses may
+start at the second rising edge after BIST_GO falls, or after power-up at the second rising
+edge with BIST_GO low.

@@ -120,8 +120,12 @@ exists.
        select changes half a cycle after the self-test sees its reset.
      - minor
      - Functional accesses start at the second rising edge after BIST_GO falls, or after
-       power-up with BIST_GO low. The rule stands in the collar's source and in the README.
-     - self-test RTL bench with the collar, not built yet, listed in signoff/pending.
+       power-up at the second rising edge with BIST_GO low. The collar samples BIST_GO at the
+       rising edge, as the self-test does (design notes, Collar hand-over on a short BIST_GO
+       pulse). The rule stands in the collar's source and in the README.
+     - self-test RTL bench (`benches/bist_rtl`), row bist_bench: hand-over cases after a march
+       and after power-up with the clock starting low and high, and BIST_GO pulses that span
+       no rising edge.
    * - R4
      - At ss, 1.4 V, 0 C, SAE rose 0.85 ns after WL, after the low bitline had reached ground,
        so the differential at SAE was the whole supply (bitline_diff 1392 mV) and the sense

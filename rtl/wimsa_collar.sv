@@ -17,15 +17,22 @@ module wimsa_collar (
     output logic [15:0] MACRO_D
 );
 
+  logic go_sampled;
   logic select;
 
-  // Register the select on the falling edge, with the self-test's outputs, so
-  // the macro never registers a mix of host and self-test inputs. BIST_GO must
-  // stay low over at least one rising edge. Functional accesses may start at
-  // the second rising edge after BIST_GO falls, or, after power-up with BIST_GO
-  // low, at the first rising edge that follows a falling edge.
+  // Sample BIST_GO at the rising edge, as the self-test does, and launch the
+  // select from that sample on the falling edge with the self-test's outputs.
+  // A BIST_GO pulse that spans no rising edge then moves neither, and the macro
+  // takes the self-test's outputs exactly when BIST_GO was high at the rising
+  // edge before. BIST_GO must stay low over at least one rising edge.
+  // Functional accesses may start at the second rising edge after BIST_GO
+  // falls, or after power-up at the second rising edge with BIST_GO low.
+  always_ff @(posedge CLK) begin
+    go_sampled <= BIST_GO;
+  end
+
   always_ff @(negedge CLK) begin
-    select <= BIST_GO;
+    select <= go_sampled;
   end
 
   assign MACRO_CEN = select ? BIST_CEN : CEN;

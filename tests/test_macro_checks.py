@@ -38,6 +38,8 @@ class Builder:
         self.flip = None  # (cycle, bit) read back wrong
         self.supply_ua = 100.0
         self.leakage_na = 512.0
+        self.selftest_ua = 20.0
+        self.selftest_na = 5.0
 
     def build(self):
         time, zero = self.time, np.zeros_like(self.time)
@@ -85,6 +87,9 @@ class Builder:
         start, _ = stimulus.leakage_window(self.sequence)
         current[time >= start - 10] = -self.leakage_na * 1e-9
         columns["i(vdd)"] = current
+        selftest = np.full_like(time, -self.selftest_ua * 1e-6)
+        selftest[time >= start - 10] = -self.selftest_na * 1e-9
+        columns["i(vbist)"] = selftest
         for bit in range(patterns.BITS):
             # smooth the Q edges over 100 ps so that crossings interpolate
             columns[f"v(q{bit})"] = np.convolve(q_bits[bit], np.ones(10) / 10, mode="same")
@@ -195,7 +200,7 @@ def test_supply_current_sign_and_scale():
 def test_figures_from_a_file(tmp_path, monkeypatch, capsys):
     sequence = patterns.macro_sequence()
     waves = Builder(sequence).build()
-    names = macro_checks.names()
+    names = macro_checks.names("macro")
     write_table(tmp_path / "macro.data", names, [waves.columns[name] for name in names])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
@@ -205,8 +210,20 @@ def test_figures_from_a_file(tmp_path, monkeypatch, capsys):
     assert float(printed["rwl_violations"]) == 0
     assert float(printed["clock_to_q"]) == pytest.approx(3.0, abs=0.06)
     assert float(printed["bitline_diff"]) == pytest.approx(300, abs=5)
-    assert float(printed["idd"]) == pytest.approx(100.0)
+    # idd holds the self-test's supply, and leakage_per_bit the macro's alone
+    assert float(printed["idd"]) == pytest.approx(120.0)
     assert float(printed["leakage_per_bit"]) == pytest.approx(2.0)
+
+
+def test_macro_data_without_the_selftest_supply_fails(tmp_path, monkeypatch):
+    waves = Builder(patterns.macro_sequence()).build()
+    names = macro_checks.names("checkerboard")
+    write_table(tmp_path / "macro.data", names, [waves.columns[name] for name in names])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(SystemExit) as failure:
+        macro_checks.main(["macro"])
+    assert "i(vbist)" in str(failure.value.code)
 
 
 @pytest.mark.parametrize("content", [None, "", "time v(clk)\n0 0\n", "garbled\n"])

@@ -16,9 +16,9 @@ SAMPLE_BEFORE_EDGE_NS = 1.0  # Q is read this long before the next rising edge
 LOW, HIGH = 0.1, 0.9  # share of VDD that counts as a rail
 
 
-def names():
+def names(bench="checkerboard"):
     """The columns of a bench's data file: time, then the vectors that the deck writes."""
-    return ["time", *stimulus.SAVED]
+    return ["time", *stimulus.saved(bench)]
 
 
 class Waves:
@@ -31,8 +31,8 @@ class Waves:
         self.columns = columns
 
     @classmethod
-    def read(cls, path):
-        return cls(read_columns(path, names()))
+    def read(cls, path, bench="checkerboard"):
+        return cls(read_columns(path, names(bench)))
 
     def __getitem__(self, name):
         return self.columns[name]
@@ -172,12 +172,12 @@ def bitline_difference(waves, sequence, vdd):
     return smallest
 
 
-def average_current(waves, start, stop):
-    """Mean current drawn from VDD between two times, in A, by trapezoidal integration."""
+def average_current(waves, start, stop, sources=("i(vdd)",)):
+    """Mean current drawn from the given supplies between two times, in A, by trapezoidal integration."""
     inside = (waves.time >= start) & (waves.time <= stop)
     if inside.sum() < 2:
         raise DataError(f"fewer than two supply samples between {start:g} and {stop:g} ns")
-    current = -waves["i(vdd)"][inside]
+    current = -sum(waves[source][inside] for source in sources)
     time = waves.time[inside]
     return float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0]))
 
@@ -193,8 +193,14 @@ def figures(bench, waves, vdd):
         first, last = patterns.SUPPLY_WINDOW
         values["clock_to_q"] = clock_to_q(waves, sequence, vdd)
         values["bitline_diff"] = bitline_difference(waves, sequence, vdd)
-        values["idd"] = average_current(waves, stimulus.rising_edge(first), stimulus.rising_edge(last)) * 1e6
+        # Count the self-test in idd, and leave it out of the macro's own standby current
+        supplies = ("i(vdd)", "i(vbist)")
+        values["idd"] = average_current(waves, stimulus.rising_edge(first), stimulus.rising_edge(last), supplies) * 1e6
         values["leakage_per_bit"] = average_current(waves, *stimulus.leakage_window(sequence)) / CELLS * 1e9
+        selftest_idle = average_current(waves, stimulus.rising_edge(first), stimulus.rising_edge(last), ("i(vbist)",))
+        selftest_standby = average_current(waves, *stimulus.leakage_window(sequence), ("i(vbist)",))
+        print(f"self-test: {selftest_idle * 1e6:.3f} uA clocked idle, {selftest_standby * 1e9:.3f} nA standby",
+              file=sys.stderr)
     return values
 
 
@@ -206,7 +212,7 @@ def main(arguments):
     if not folder or not vdd:
         raise SystemExit("SIGNOFF_DIR and SIGNOFF_VDD must be set")
     try:
-        values = figures(bench, Waves.read(Path(folder) / f"{bench}.data"), float(vdd))
+        values = figures(bench, Waves.read(Path(folder) / f"{bench}.data", bench), float(vdd))
     except DataError as error:
         raise SystemExit(f"{bench}: {error}")
     for name, value in values.items():

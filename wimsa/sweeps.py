@@ -1,4 +1,4 @@
-"""Runs outside CI: read timing, crossings and read-path mismatch, each with its table."""
+"""Runs outside CI: read timing, crossings, read-path mismatch, standby current and input setup and hold, each with its table."""
 
 import argparse
 import re
@@ -170,9 +170,69 @@ def timing(out, workers, run):
     return list_table(read_timing.HEADER, read_timing.table_rows(out, LIMITS))
 
 
+# Blocks of the standby bench: the macro's own, then one schematic column in parts
+STANDBY_MACRO = [("control", "Control and input registers"), ("decoder", "Row decoder, WL and RWL drivers"),
+                 ("columns", "16 columns, extracted"), ("write_drivers", "16 write drivers"),
+                 ("replica", "Replica column and SAE driver")]
+STANDBY_COLUMN = [("cells", "16 cells"), ("precharge", "Precharge, with the cells' access leakage"),
+                  ("sense_amp", "Sense amplifier and output latch")]
+STANDBY_CORNER = "ff"
+
+
+def standby(out, workers, run):
+    if run:
+        run_all([(MACRO, "standby", out, STANDBY_CORNER, 0, ())], 1)
+    logs = sorted((out / "spec" / "standby").glob("*/run.log"))
+    if len(logs) != 1:
+        raise DataError(f"{out}: {len(logs)} runs of the standby bench, one expected")
+    values = figures(logs[0])
+    current = {}
+    for block, _ in STANDBY_MACRO + STANDBY_COLUMN:
+        found = values.get(f"standby_{block}", [])
+        if len(found) != 1:
+            raise DataError(f"{logs[0]}: {len(found)} values of standby_{block}, one expected")
+        current[block] = found[0]
+    total = sum(current[block] for block, _ in STANDBY_MACRO)
+    rows = [[about, f"{current[block]:.1f}", f"{100 * current[block] / total:.0f}%"] for block, about in STANDBY_MACRO]
+    rows.append(["Macro, all blocks", f"{total:.1f}", f"{total / 256:.2f} nA a bit"])
+    column = sum(current[block] for block, _ in STANDBY_COLUMN)
+    rows += [[f"One schematic column: {about.lower()}", f"{current[block]:.1f}", f"{100 * current[block] / column:.0f}% of the column"]
+             for block, about in STANDBY_COLUMN]
+    return list_table(["Block", "Standby current (nA)", "Share"], rows)
+
+
+SETUP_HOLD_CORNERS = ("ss", "ff")
+SETUP_HOLD_INPUTS = [("a0", "A"), ("d0", "D"), ("cen", "CEN"), ("wen", "WEN"), ("tm_stress", "TM_STRESS")]
+
+
+def setup_hold(out, workers, run):
+    if run:
+        run_all([(MACRO, "setup_hold", out, ",".join(SETUP_HOLD_CORNERS), 0, (), len(SETUP_HOLD_CORNERS))], 1)
+    values = {}
+    for corner in SETUP_HOLD_CORNERS:
+        logs = sorted((out / "spec" / "setup_hold").glob(f"{corner}*/run.log"))
+        if len(logs) != 1:
+            raise DataError(f"{out}: {len(logs)} runs of the setup and hold bench at {corner}, one expected")
+        values[corner] = figures(logs[0])
+    rows = []
+    for pin, name in SETUP_HOLD_INPUTS:
+        for edge in ("rise", "fall"):
+            row = [name, "rising" if edge == "rise" else "falling"]
+            for corner in SETUP_HOLD_CORNERS:
+                for kind in ("setup", "hold"):
+                    found = values[corner].get(f"{kind}_{pin}_{edge}", [])
+                    if len(found) != 1:
+                        raise DataError(f"{corner}: {len(found)} values of {kind}_{pin}_{edge}, one expected")
+                    row.append(f"{found[0]:.3f}")
+            rows.append(row)
+    header = ["Input", "Edge"] + [f"{kind.capitalize()} at {corner} (ns)" for corner in SETUP_HOLD_CORNERS
+                                  for kind in ("setup", "hold")]
+    return list_table(header, rows)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("sweep", choices=["timing", "crossings", "mismatch"])
+    parser.add_argument("sweep", choices=["timing", "crossings", "mismatch", "standby", "setup-hold"])
     parser.add_argument("out", type=Path)
     parser.add_argument("table", type=Path)
     parser.add_argument("--label", required=True, help="the commit that the runs simulate")
@@ -181,7 +241,7 @@ def main():
     arguments = parser.parse_args()
 
     arguments.out.mkdir(parents=True, exist_ok=True)
-    sweep = {"timing": timing, "crossings": crossings, "mismatch": mismatch}[arguments.sweep]
+    sweep = {"timing": timing, "crossings": crossings, "mismatch": mismatch, "standby": standby, "setup-hold": setup_hold}[arguments.sweep]
     try:
         text = sweep(arguments.out, arguments.j, not arguments.table_only)
     except DataError as error:

@@ -145,8 +145,9 @@ March C- with solid backgrounds, 0x0000 and 0xFFFF, whose first two read-write e
 twice: {w0; up (r0, r0, w1); up (r1, r1, w0); down (r0, w1); down (r1, w0); r0}. That is 192
 accesses, and BIST_DONE rises 193 clock periods after the first rising edge that sees BIST_GO
 high. BIST_FAIL is sticky and valid from then on. Functional accesses may start at the second
-rising edge after BIST_GO falls, or, after power-up with BIST_GO low, at the first rising edge
-that follows a falling edge.
+rising edge after BIST_GO falls, or, after power-up, at the second rising edge with BIST_GO
+low, because the collar samples BIST_GO at the rising edge and switches at the falling edge
+after it.
 
 ## Access cycle
 
