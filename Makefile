@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 GENERATED := spice/wimsa_column.spice spice/wimsa_macro.spice benches/macro.sp benches/checkerboard.sp benches/standby.sp benches/setup_hold.sp
 
-.PHONY: layout merged layout-picture test cosim netlists check-generated deps pytest macro signoff read-timing crossings mismatch standby selftest-gates setup-hold
+.PHONY: layout merged layout-picture test cosim netlists check-generated deps pytest macro signoff read-timing crossings mismatch standby selftest-gates setup-hold failure-probability
 
 # Build from source, run the unit tests, then the whole sign-off
 test: cosim selftest-gates layout check-generated pytest signoff
@@ -104,3 +104,9 @@ standby: merged
 # Setup and hold of the registered inputs at ss and ff, for the datasheet
 setup-hold:
 	$(PYTHON) -m wimsa.sweeps setup-hold build/sweeps/setup_hold doc/tables/setup_hold.rst --label $(LABEL)
+
+# Bit failure probability against supply at every corner, both modes, and each mode's Vmin
+failure-probability: merged
+	$(PYTHON) -m pip install --no-cache-dir --quiet numpy matplotlib
+	$(PYTHON) -m wimsa.model_failure build/sweeps/failure doc/tables/failure_probability.rst --label $(LABEL) -j 4
+	$(PYTHON) -m wimsa.model_plot build/sweeps/failure/probability.csv doc/failure_probability.png --label $(LABEL)

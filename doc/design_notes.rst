@@ -218,3 +218,19 @@ and launches its select from that sample on the falling edge, so the two always 
 self-test's RTL bench (`benches/bist_rtl`) holds both pulses as cases. Functional accesses may
 start at the second rising edge after BIST_GO falls, or after power-up at the second rising
 edge with BIST_GO low.
+
+Model of the bitline differential
+---------------------------------
+
+The first cut of the model took one lumped bitline capacitance from a 1 MHz AC run of the
+extracted column (55 fF at tt, against 15.5 fF of wire capacitors in its netlist) and read
+29% low in normal reads and 39% low in stress reads at tt. The isolation device puts the sense
+amplifier's input node (about 26 fF) behind 3.6 kOhm to 7.4 kOhm, so at the start of a read
+the bitline sees only its own 27 fF to 31 fF. The model now integrates both nodes with the
+isolation device's resistance between them, all three measured on the extracted column in
+the develop state. Integrating from the word line's 50% crossing then still read 14% to 19%
+low at ff, where SAE comes only 0.09 ns after that crossing and the cell conducts well before
+it. The model now integrates along the word line's edge from the replica-path run, from its
+10% crossing, with the cell current tabled against both the bitline and the word-line voltage.
+It then agrees with the extracted column within 6.7% at every corner in both modes (model
+bench at each corner, run on the tree of commit 8b6cb9d with the model added).
