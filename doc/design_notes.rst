@@ -234,3 +234,49 @@ it. The model now integrates along the word line's edge from the replica-path ru
 10% crossing, with the cell current tabled against both the bitline and the word-line voltage.
 It then agrees with the extracted column within 6.7% at every corner in both modes (model
 bench at each corner, run on the tree of commit 8b6cb9d with the model added).
+
+Hold leakage
+------------
+
+The macro bench's standby current at ff, 1.95 V, 85 C is 11.4 uA (44.4 nA a bit), against a
+stretch limit of 1 nA a bit. The standby bench (`make standby`, `tables/standby.rst`) puts
+each block on a supply of its own and ends with the macro bench's last accesses, a write and a
+read of word 10 with the clock stopped after the read. Its total agrees with the macro bench
+within 0.4%. The 256 cells leak only about 0.13 uA. The periphery leaks the rest, almost all
+through PMOS devices 0.15 um long that sit off with VDD across them:
+
+- The control block draws 6.6 uA. After a read the registers still hold CEN low, so the
+  read-enable rail REN stays high and puts VDD across the 17 off RWL driver PMOS (6 um each).
+  That alone is 3.6 uA, drawn through the REN driver. With CEN registered high the control
+  block draws 2.9 uA.
+- The 16 write drivers draw 2.7 uA, through the two 1.68 um output PMOS of each driver, which
+  idle off with their outputs low, and the data inverter's PMOS.
+- The row decoder draws 1.2 uA and the replica path 0.6 uA.
+
+Three attempts were made, each on top of the one before, and each was measured with the macro
+bench at ff (leakage_per_bit, schematic blocks with the extracted column, runs in worktrees of
+commit 8bb0a71 with only the named changes):
+
+============================================================  ================  ==============
+Attempt                                                        leakage_per_bit   Other figures
+============================================================  ================  ==============
+None (CI run of 3645f66)                                       44.4 nA           idd 240.2 uA at tt
+1. REN gated by PCH_B through a NAND4, so the rail falls in     30.6 nA           idd 242.7 uA at tt;
+   every precharge phase and in standby                                          ss unchanged
+2. The write driver's off PMOS (data inverter and both output   19.9 nA           ss and tt below
+   inverters) 0.25 um long in place of 0.15 um
+3. The clock buffer's second stage, the REN, WE and PCH_B       16.3 nA           clock_to_q +35 ps
+   drivers with PMOS 0.18 um (0.25 um for WE) long                                at ff, +61 ps at ss
+Attempts 2 and 3 without attempt 1                              31.9 nA           idd 241.2 uA at tt
+============================================================  ================  ==============
+
+The best figure, 16.3 nA a bit, is still 16 times the stretch limit, so the row stays unmet
+and printed. What is left is spread over many devices: the clock buffer's first stage, the
+eight-stage word-line enable delay chain, the 24 input registers, the ISO and WLEN drivers,
+which set the read timing, and the replica's 48 um SAE driver PMOS, already 0.18 um long.
+Attempt 1 raises the supply current at tt by about 2.5 uA, which was not explained, and
+attempt 3 slows clock_to_q, while the supply current row is not met. Only attempt 2 is kept in
+the design. Its effect alone, about 10.7 nA a bit, is taken from the difference between
+attempts 1 and 2, and the figure of the design as kept is measured by the next sign-off run.
+Every macro bench run of the attempts had 0 errors and 0 RWL violations at ff, and attempts 1
+to 3 also at ss.

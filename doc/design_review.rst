@@ -160,9 +160,13 @@ exists.
      - Hold leakage is 45 nA a bit at ff, 1.95 V, 85 C, while one cell leaks about 0.16 nA by a
        DC operating point, so the periphery leaks.
      - minor
-     - Not mended yet. The standby current is to be broken down by block, with three recorded
-       attempts on the largest leakers.
-     - macro bench, stretch row hold_leakage, listed in signoff/pending.
+     - Broken down by block with the standby bench: the periphery's off PMOS of 0.15 um leak
+       almost all of it, 3.6 uA through the RWL drivers when REN stays high after a read. Three
+       recorded attempts reached 16.3 nA a bit at best (design notes, Hold leakage). The
+       write-driver change is kept; REN gating and longer control PMOS are not, because they
+       cost supply current or read timing while the supply current row is unmet.
+     - standby bench (`make standby`), macro bench, stretch row hold_leakage, listed in
+       signoff/pending.
    * - R8
      - A whole CI run took 293 minutes of CPU, so a 2-core machine would need about 147
        minutes against CI's 120.

@@ -1,0 +1,296 @@
+Wimsa 256-bit SRAM macro
+========================
+
+Wimsa is a synchronous 256-bit SRAM, 16 words of 16 bits, for the scratchpad of a low-voltage
+processor tile on SKY130. One word is one row, so every access reads or writes a whole word.
+Its 9T cell adds a read stack beside each storage pull-down, which holds the read margin at
+1.4 V under mismatch. A stress-read mode (TM_STRESS) reads each cell at its 6T ratio so that a
+tester can screen weak cells, and a March C- self-test runs in either mode. The macro works
+from 1.4 V to 1.95 V and from 0 C to 85 C at 50 MHz, with one supply.
+
+Every figure below names its run and says whether it comes from the schematic, from the
+extracted layout of the drawn column, or from the model. Unless a figure says otherwise, it
+comes from the CI run of `make test` on a clean clone of commit 3645f66. In that run the
+macro's blocks are schematics and all 16 columns are the extracted layout of the drawn column.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    CLK CEN WEN A[3:0] D[15:0] TM_STRESS        BIST_GO
+       |                                          |
+       |   +-------------------------------------v-----+
+       +-->| wimsa_collar: host pins or self-test      |<-- wimsa_bist (March C-)
+           +------------------+------------------------+    BIST_DONE, BIST_FAIL
+                              v
+           +------------------------------------------+
+           | wimsa_control: clock buffer, registers,  |
+           | word-line enable, WE, REN, PCH_B, ISO    |
+           +----+-----------------+-------------------+
+                |                 |
+                v                 v
+           +-----------+   +----------------------------------------+
+           | row       |-->| 16 columns: 16 cells, precharge, sense |--> Q[15:0]
+           | decoder   |   | amplifier; write drivers; replica      |
+           +-----------+   +----------------------------------------+
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - An access starts on the rising edge. Precharge runs while CLK is low.
+   * - CEN
+     - in
+     - Chip enable, active low, registered at the rising edge.
+   * - WEN
+     - in
+     - Write enable, active low, registered at the rising edge.
+   * - A[3:0]
+     - in
+     - Word address, registered at the rising edge.
+   * - D[15:0]
+     - in
+     - Write data, registered at the rising edge.
+   * - TM_STRESS
+     - in
+     - Stress read, active high, registered at the rising edge. A read then keeps RWL low.
+   * - Q[15:0]
+     - out
+     - Read data. It is held until the next read, through writes and deselected cycles.
+   * - BIST_GO
+     - in
+     - Low holds the self-test in reset and gives the macro to the host pins. A rising edge
+       starts the march.
+   * - BIST_DONE
+     - out
+     - Rises when the march has made its last compare.
+   * - BIST_FAIL
+     - out
+     - Sticky failure flag, valid from BIST_DONE on.
+   * - VDD, VSS
+     - supply
+     - One supply, 1.4 V to 1.95 V.
+
+Operation
+---------
+
+You present CEN, WEN, A, D and TM_STRESS before the rising edge of CLK. The macro registers
+them at that edge and holds them for the whole cycle, so they may change again after the hold
+time. A read returns its word on Q in the same cycle, and Q then holds until the next read.
+A write leaves Q unchanged. Precharge runs while CLK is low, so CLK must stay low for at least
+half a cycle at 50 MHz.
+
+The read of a 0 on bit 15 at ss, 1.4 V, 0 C is shown below (macro bench, extracted column).
+The word line opens about 2 ns after the clock edge, SAE fires on the falling bitline, and Q
+follows about 1 ns later.
+
+.. image:: datasheet_read_timing.png
+
+Read timing
+~~~~~~~~~~~
+
+The table gives the macro bench's read timing at every corner in normal reads, from
+`make read-timing` at commit d9f6342 (the circuits of 3645f66), with 20 fF on Q. Stress reads
+take up to 0.23 ns longer. The full table, with both modes, is in `tables/read_timing.rst`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK to WL (ns)
+     - Differential at SAE (mV)
+     - Clock to Q (ns)
+   * - tt, 1.8 V, 27 C
+     - 1.00
+     - 373
+     - 1.60
+   * - ss, 1.4 V, 0 C
+     - 2.13
+     - 383
+     - 3.68
+   * - ff, 1.95 V, 85 C
+     - 0.79
+     - 427
+     - 1.24
+   * - sf, 1.4 V, 0 C
+     - 1.85
+     - 416
+     - 3.14
+   * - fs, 1.4 V, 85 C
+     - 1.59
+     - 281
+     - 2.74
+
+Setup and hold
+~~~~~~~~~~~~~~
+
+The inputs are registered by master-slave flip-flops behind the macro's clock buffer, so the
+setup time is close to zero or negative and the hold time is positive. The figures come from
+the setup and hold bench (`make setup-hold`, table in `tables/setup_hold.rst`), which bisects
+each input's edge against CLK on the schematic control block with its loads. An input passes
+when its register takes the new value within 10% over its clock-to-output delay with ample
+setup. Every input (A, D, CEN, WEN and TM_STRESS) has the same register and gave the same figures
+within 2 ps, from `make setup-hold` on the circuits of 8bb0a71 (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input edge
+     - Setup at ss (ns)
+     - Hold at ss (ns)
+     - Setup at ff (ns)
+     - Hold at ff (ns)
+   * - rising
+     - 0.012
+     - 0.299
+     - -0.039
+     - 0.119
+   * - falling
+     - -0.178
+     - 0.066
+     - -0.089
+     - 0.070
+
+Hold matters most for a rising input at ss, where it is 0.3 ns. You must hold every input for
+at least that long after the rising edge. The self-test launches its outputs
+at the falling edge, half a cycle from the rising edge, so it meets both times with margin.
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+     - Worst condition
+     - Source and run
+   * - Read SNM, mean minus 3 sigma, 40 samples
+     - at least 120 mV
+     - 233.5 mV
+     - sf, 1.4 V, 85 C
+     - schematic cell, CI run of 3645f66
+   * - Write margin, mean minus 3 sigma, 40 samples
+     - at least 150 mV
+     - 433.1 mV
+     - fs, 1.4 V, 0 C
+     - schematic cell, CI run of 3645f66
+   * - Stress over normal read SNM mean
+     - 0.4 to 0.7
+     - 0.550 (223.4 mV over 406.2 mV)
+     - tt, 1.8 V, 27 C
+     - schematic cell, CI run of 3645f66
+   * - Clock to valid data, 20 fF on Q
+     - at most 8 ns
+     - 3.91 ns (stress read)
+     - ss, 1.4 V, 0 C
+     - schematic blocks, extracted column, CI run of 3645f66
+   * - Bitline differential at SAE over the sense amplifier's offset sigma
+     - at least 6
+     - 29.8 (297.5 mV over 9.97 mV)
+     - ss, 1.4 V, 0 C
+     - extracted column, schematic sense amplifier, CI run of 3645f66
+   * - Bit errors, checkerboard and its inverse at 50 MHz
+     - 0
+     - 0 at every corner, 1.4 V and 1.95 V
+     -
+     - schematic blocks, extracted column, CI run of 3645f66
+   * - March C- self-test, BIST_FAIL
+     - 0
+     - 0 in both modes
+     - tt, 1.8 V, 27 C
+     - schematic blocks, extracted column, self-test RTL in d_cosim, CI run of 3645f66
+   * - Supply current, alternating write and read at 50 MHz, self-test idle
+     - at most 250 uA
+     - 259.0 uA, not met (241.1 uA macro, 17.9 uA self-test)
+     - tt, 1.8 V, 27 C
+     - schematic blocks, extracted column, self-test's gate-level netlist, macro bench run
+       at commit 8b6cb9d
+   * - Hold leakage a bit (stretch)
+     - at most 1 nA
+     - 44.4 nA, not met
+     - ff, 1.95 V, 85 C
+     - schematic blocks, extracted column, CI run of 3645f66
+   * - Checkerboard at 1.3 V (stretch)
+     - 0
+     - 0
+     - ss, 1.3 V, 0 C
+     - schematic blocks, extracted column, CI run of 3645f66
+   * - Model differential against the extracted column
+     - within 15%
+     - not yet recorded
+     -
+     - model
+   * - Self-test RTL bench and reset test
+     - 0 failures, 0 unknown outputs
+     - 0 and 0
+     -
+     - RTL in Icarus, `signoff sim` of bist_rtl at commit 8b6cb9d
+   * - Self-test through the stock OpenROAD flow
+     - 0 violations, slack at least 0
+     - 0 violations, slack 1.176 ns (slow), 0.174 ns (fast)
+     - slow and fast Liberty, 5% derate
+     - routed block, bist_flow bench at commit 8b6cb9d
+
+The supply current and the hold leakage are not met yet. The leakage breakdown by block and
+the attempts on the largest leakers are in the design notes (Hold leakage). The write drivers'
+longer PMOS, kept from those attempts, are not yet in the run of 3645f66.
+
+Stress read and test use
+------------------------
+
+With TM_STRESS high, a read keeps RWL low, so each cell is read at its 6T ratio instead of
+through its read stack. The stress-mode read SNM is about 0.55 of the normal one at tt, so a
+cell that reads correctly in stress mode has a margin well beyond what normal reads need. On a
+tester you run the march once with TM_STRESS low and once with it high, at the lowest supply
+of the screen. A part that fails only in stress mode has a weak cell that still works in
+normal reads.
+
+Self-test
+---------
+
+Hold BIST_GO low over at least one rising edge of CLK to reset the self-test, then raise it.
+The self-test runs March C- with solid backgrounds 0x0000 and 0xFFFF, reading twice in its
+first two read-write elements: {w0; up (r0, r0, w1); up (r1, r1, w0); down (r0, w1);
+down (r1, w0); r0}. That is 192 accesses, and BIST_DONE rises 193 clock periods after the first
+rising edge that sees BIST_GO high (3.91 us from the start at 50 MHz in the march bench).
+Read BIST_FAIL once BIST_DONE is high. To run the march in stress mode, hold TM_STRESS high for
+the whole march.
+
+The collar samples BIST_GO at the rising edge, as the self-test does, and switches the macro's
+inputs at the following falling edge. Functional accesses may start at the second rising edge
+after BIST_GO falls, or after power-up at the second rising edge with BIST_GO low.
+
+Area
+----
+
+The drawn critical column (16 cells, precharge and sense amplifier) is 10.16 um by 102.2 um
+(1,038.7 um2, its layout's bounding box), with 4.6 um a cell row. The rest of the macro is not
+drawn yet, so the macro's area is not given.
+
+.. image:: wimsa_column_layout.png
+
+Cell margins
+------------
+
+The butterfly curves of one mismatch sample of the schematic cell at tt, 1.8 V, 27 C, in
+normal and stress reads:
+
+.. image:: datasheet_butterfly.png
+
+The write margin is the highest level of the low bitline that still flips the cell, with WL
+high and RWL low. One sample at fs, 1.4 V, 0 C, the worst corner of the row:
+
+.. image:: datasheet_write_margin.png
+
+The plots are made by `python3 -m wimsa.datasheet_plots` from the sign-off run's data files.
+The failure probability of a bit against supply, from the model, is not recorded yet.

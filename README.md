@@ -36,12 +36,13 @@ the access sequences in `wimsa/patterns.py`.
 
 ## Results
 
-Every figure comes from the CI run of `make test` on a clean clone of commit 3645f66. The
+Every figure comes from the CI run of `make test` on a clean clone of commit 3645f66, except
+the rows marked "run since", which come from `signoff sim` runs of the benches added after it. The
 bitcell and macro rows come from `signoff run -j 6 signoff/wimsa.toml`. The bitcell rows are
 simulated on the schematic cell. The macro rows are simulated on the schematic blocks with the
 extracted layout of the drawn column in all 16 columns (parallel fingers merged). The column rows come from
-`signoff run -j 6 signoff/wimsa_column.toml`, on the extracted layout. No figure comes from the
-model, which is not built yet.
+`signoff run -j 6 signoff/wimsa_column.toml`, on the extracted layout. Only model_agreement comes
+from the model, which has been run at tt alone so far.
 
 | Row | Limit | Result | Worst condition | Source |
 |---|---|---|---|---|
@@ -54,18 +55,22 @@ model, which is not built yet.
 | function_corners, errors | 0 bits | 0 at every corner | | schematic, extracted column |
 | checkerboard, errors | 0 bits | 0 at every corner, 1.4 V and 1.95 V | | schematic, extracted column |
 | march_c, BIST_FAIL | 0 | 0 in both modes, BIST_DONE at 3.91 us | tt, 1.8 V, both modes | schematic, extracted column |
-| supply_current | at most 250 uA | 240.2 uA, without the self-test | tt, 1.8 V, 27 C | schematic, extracted column |
+| supply_current | at most 250 uA | 240.2 uA without the self-test; 259.0 uA with its gate-level netlist, unmet (macro bench on the tree of 8b6cb9d) | tt, 1.8 V, 27 C | schematic, extracted column |
 | rwl_sequencing (the project's own row) | 0 cycles | 0 at every corner | | schematic, extracted column |
 | hold_leakage (stretch) | at most 1 nA a bit | 44.4 nA, unmet | ff, 1.95 V, 85 C | schematic, extracted column |
 | checkerboard_1v3 (stretch) | 0 bits | 0 | ss, 1.3 V, 0 C | schematic, extracted column |
 | column_function, errors | 0 bits | 0 at every corner | | extracted column |
 | column_area (stretch) | | 1,038.7 um2 | | layout |
-| model_agreement | at most 15% | not built | | |
-| bist_bench, bist_reset, bist_route, bist_slack_slow, bist_slack_fast | | not built | | |
+| model_agreement | at most 15% | 4.5% and 5.1% (normal and stress), run since | tt | model against extracted column, `signoff sim` of the model bench on commit 7ad1615 |
+| bist_bench, failures | 0 | 0 of 23 cases, run since | | RTL in Icarus, `signoff sim` of bist_rtl on 8b6cb9d |
+| bist_reset, unknown outputs | 0 | 0 of 70 output bits, run since | | RTL in Icarus, same run |
+| bist_route, violations | 0 | 0, run since | | routed block, bist_flow bench on the tree of 8b6cb9d |
+| bist_slack_slow, bist_slack_fast | at least 0 ns | 1.176 ns and 0.174 ns, run since | slow and fast Liberty, 5% derate | routed block, same run |
 
 The supply current rose from 199 uA to 240 uA when the extracted column replaced the schematic
-columns with their estimated wire loads. It still lacks the self-test's gate-level netlist, which is not synthesised yet,
-so the row lacks the self-test's clock load (listed in `signoff/pending`). At SAE the
+columns with their estimated wire loads. With the self-test's gate-level netlist in the macro
+bench, clocked with BIST_GO low, it is 259.0 uA, of which the self-test draws 17.9 uA (11.5 uA
+the clock load of its 25 flip-flops), so the row is not met (listed in `signoff/pending`). At SAE the
 differential is 281 mV to 427 mV in normal reads and 229 mV to 333 mV in stress reads at every
 corner, with the low bitline at 0.98 V or above, and clock_to_q at ss is 3.68 ns in normal reads
 and 3.91 ns in stress reads (`doc/tables/read_timing.rst`, from `make read-timing` at commit
@@ -108,7 +113,8 @@ normal read at ss.
 ## Set-up and commands
 
 The project needs the sign-off command `signoff`, which is installed on the project's machines,
-with ngspice 45, Verilator and the SKY130 kit under `$PDK_ROOT`. Its last line is the verdict,
+with ngspice 45, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under
+`$FLOW_HOME` (default `/opt/orfs/flow`) and the SKY130 kit under `$PDK_ROOT`. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending
 list.
 
@@ -116,12 +122,15 @@ list.
 |---|---|
 | `make macro` | The main job: the macro bench (power-up, writes, reads, stress reads, supply current, leakage) at the typical corner |
 | `make layout` | Draws the critical column into `build/gds/wimsa_column.gds` (`make layout-picture` redraws `doc/wimsa_column_layout.png`) |
-| `make test` | Builds the self-test model and the column's GDS from source, checks the generated netlists, runs pytest and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | Builds the self-test model, the self-test's gate-level netlist and the column's GDS from source, checks the generated netlists, runs pytest and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make read-timing` | The macro bench at every corner, and the read-timing table in `doc/tables/read_timing.rst` |
 | `make crossings` | The shortest bench of each block at the crossings of the supply and temperature ranges, into `doc/tables/crossings.rst` |
 | `make mismatch` | The column bench with 20 mismatch samples at ss and fs in both modes, against the offset sigma, into `doc/tables/mismatch.rst` |
+| `make standby` | The standby current of each block at ff, 1.95 V, 85 C, into `doc/tables/standby.rst` |
+| `make setup-hold` | The setup and hold time of each registered input at ss and ff, into `doc/tables/setup_hold.rst` |
+| `make failure-probability` | The model's bit failure probability against supply at every corner in both modes, and each mode's Vmin, into `doc/tables/failure_probability.rst` |
 
-The last three run outside CI and name the commit that they simulated in their table.
+The last six run outside CI and name the commit that they simulated in their table.
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -205,7 +214,8 @@ march runs started 40 minutes into the spec group, after the macro and most chec
 and set its wall time. Its
 verdicts were SIGNOFF OPEN for `signoff/wimsa.toml` and SIGNOFF PASS for
 `signoff/wimsa_column.toml`. A full-macro
-run holds about 3.4 GB, so `make test` runs at most six simulations at once. On a 2-core machine
+run holds about 3.4 GB, and 4.4 GB with the self-test's gate-level netlist in the macro bench,
+so `make test` now runs at most five simulations at once. On a 2-core machine
 the same run would not finish within CI's 120 minutes, which is listed in `signoff/pending`.
 
 ## Documents
@@ -216,3 +226,6 @@ the same run would not finish within CI's 120 minutes, which is listed in `signo
 - `doc/tables/read_timing.rst`: the read timing at every corner in both modes, from `make read-timing`.
 - `doc/tables/crossings.rst`: the shortest bench of each block at the crossings, from `make crossings`.
 - `doc/tables/mismatch.rst`: the column bench's mismatch samples, from `make mismatch`.
+- `doc/tables/standby.rst`: the standby current by block, from `make standby`.
+- `doc/tables/setup_hold.rst`: the setup and hold times of the inputs, from `make setup-hold`.
+- `doc/datasheet.rst`: the datasheet, a user guide to the macro (draft).
