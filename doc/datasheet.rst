@@ -243,7 +243,8 @@ Electrical characteristics
 
 The supply current and the hold leakage are not met yet. The leakage breakdown by block and
 the attempts on the largest leakers are in the design notes (Hold leakage). The write drivers'
-longer PMOS, kept from those attempts, are not yet in the run of 3645f66.
+longer PMOS, kept from those attempts, are not in the run of 3645f66. With them the macro
+bench gives 33.7 nA a bit at ff (run at commit 35ecd11).
 
 Stress read and test use
 ------------------------

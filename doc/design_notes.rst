@@ -276,7 +276,8 @@ eight-stage word-line enable delay chain, the 24 input registers, the ISO and WL
 which set the read timing, and the replica's 48 um SAE driver PMOS, already 0.18 um long.
 Attempt 1 raises the supply current at tt by about 2.5 uA, which was not explained, and
 attempt 3 slows clock_to_q, while the supply current row is not met. Only attempt 2 is kept in
-the design. Its effect alone, about 10.7 nA a bit, is taken from the difference between
-attempts 1 and 2, and the figure of the design as kept is measured by the next sign-off run.
+the design. With it alone the macro bench at ff gives 33.7 nA a bit (`signoff sim` of the macro bench at
+ss and ff at commit 35ecd11, with the self-test's gate-level netlist; at ss clock_to_q is
+3.92 ns with 0 errors), and the checkerboard at ss, 1.3 V still reads 0 wrong bits.
 Every macro bench run of the attempts had 0 errors and 0 RWL violations at ff, and attempts 1
 to 3 also at ss.
