@@ -170,6 +170,22 @@ def timing(out, workers, run):
     return list_table(read_timing.HEADER, read_timing.table_rows(out, LIMITS))
 
 
+def one_run_figures(out, bench, corner):
+    """The figures of the one run of a bench at a corner."""
+    logs = sorted((out / "spec" / bench).glob(f"{corner}*/run.log"))
+    if len(logs) != 1:
+        raise DataError(f"{out}: {len(logs)} runs of the {bench} bench at {corner}, one expected")
+    return figures(logs[0])
+
+
+def one_value(values, name, where):
+    """A figure that a run must print exactly once."""
+    found = values.get(name, [])
+    if len(found) != 1:
+        raise DataError(f"{where}: {len(found)} values of {name}, one expected")
+    return found[0]
+
+
 # Blocks of the standby bench: the macro's own, then one schematic column in parts
 STANDBY_MACRO = [("control", "Control and input registers"), ("decoder", "Row decoder, WL and RWL drivers"),
                  ("columns", "16 columns, extracted"), ("write_drivers", "16 write drivers"),
@@ -182,16 +198,8 @@ STANDBY_CORNER = "ff"
 def standby(out, workers, run):
     if run:
         run_all([(MACRO, "standby", out, STANDBY_CORNER, 0, ())], 1)
-    logs = sorted((out / "spec" / "standby").glob("*/run.log"))
-    if len(logs) != 1:
-        raise DataError(f"{out}: {len(logs)} runs of the standby bench, one expected")
-    values = figures(logs[0])
-    current = {}
-    for block, _ in STANDBY_MACRO + STANDBY_COLUMN:
-        found = values.get(f"standby_{block}", [])
-        if len(found) != 1:
-            raise DataError(f"{logs[0]}: {len(found)} values of standby_{block}, one expected")
-        current[block] = found[0]
+    values = one_run_figures(out, "standby", STANDBY_CORNER)
+    current = {block: one_value(values, f"standby_{block}", STANDBY_CORNER) for block, _ in STANDBY_MACRO + STANDBY_COLUMN}
     total = sum(current[block] for block, _ in STANDBY_MACRO)
     rows = [[about, f"{current[block]:.1f}", f"{100 * current[block] / total:.0f}%"] for block, about in STANDBY_MACRO]
     rows.append(["Macro, all blocks", f"{total:.1f}", f"{total / 256:.2f} nA a bit"])
@@ -208,22 +216,14 @@ SETUP_HOLD_INPUTS = [("a0", "A"), ("d0", "D"), ("cen", "CEN"), ("wen", "WEN"), (
 def setup_hold(out, workers, run):
     if run:
         run_all([(MACRO, "setup_hold", out, ",".join(SETUP_HOLD_CORNERS), 0, (), len(SETUP_HOLD_CORNERS))], 1)
-    values = {}
-    for corner in SETUP_HOLD_CORNERS:
-        logs = sorted((out / "spec" / "setup_hold").glob(f"{corner}*/run.log"))
-        if len(logs) != 1:
-            raise DataError(f"{out}: {len(logs)} runs of the setup and hold bench at {corner}, one expected")
-        values[corner] = figures(logs[0])
+    values = {corner: one_run_figures(out, "setup_hold", corner) for corner in SETUP_HOLD_CORNERS}
     rows = []
     for pin, name in SETUP_HOLD_INPUTS:
         for edge in ("rise", "fall"):
             row = [name, "rising" if edge == "rise" else "falling"]
             for corner in SETUP_HOLD_CORNERS:
                 for kind in ("setup", "hold"):
-                    found = values[corner].get(f"{kind}_{pin}_{edge}", [])
-                    if len(found) != 1:
-                        raise DataError(f"{corner}: {len(found)} values of {kind}_{pin}_{edge}, one expected")
-                    row.append(f"{found[0]:.3f}")
+                    row.append(f"{one_value(values[corner], f'{kind}_{pin}_{edge}', corner):.3f}")
             rows.append(row)
     header = ["Input", "Edge"] + [f"{kind.capitalize()} at {corner} (ns)" for corner in SETUP_HOLD_CORNERS
                                   for kind in ("setup", "hold")]
