@@ -228,4 +228,7 @@ the same run would not finish within CI's 120 minutes, which is listed in `signo
 - `doc/tables/mismatch.rst`: the column bench's mismatch samples, from `make mismatch`.
 - `doc/tables/standby.rst`: the standby current by block, from `make standby`.
 - `doc/tables/setup_hold.rst`: the setup and hold times of the inputs, from `make setup-hold`.
+- `doc/tables/failure_probability.rst` and `doc/failure_probability.png`: the model's bit failure
+  probability against supply at every corner in both modes, and each mode's Vmin, from
+  `make failure-probability`.
 - `doc/datasheet.rst`: the datasheet, a user guide to the macro (draft).
