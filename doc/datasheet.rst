@@ -294,4 +294,19 @@ high and RWL low. One sample at fs, 1.4 V, 0 C, the worst corner of the row:
 .. image:: datasheet_write_margin.png
 
 The plots are made by `python3 -m wimsa.datasheet_plots` from the sign-off run's data files.
-The failure probability of a bit against supply, from the model, is not recorded yet.
+
+Failure probability and Vmin
+----------------------------
+
+The model gives the probability that one bit fails against supply, from 1.2 V to 1.95 V at
+every corner, in normal and stress reads (`make failure-probability` at commit c3b0cb2, model,
+`tables/failure_probability.rst`). A bit fails by a read upset, a failed write or a sense
+amplifier whose offset exceeds the model's differential at SAE. Each mechanism is a Gaussian
+tail from the mean and sigma of the sweep's own mismatch runs at that corner and supply (20
+bitcell samples, 10 sense amplifier samples, schematic blocks), and the three are summed. Vmin
+is the lowest supply from which the probability stays at or below 1e-9 a bit (about 3e-7 for
+the macro). It is 1.2 V or below at every corner in both modes: the highest probability found
+is 2.8e-27 a bit, a stress-mode read upset at ff, 1.95 V, 85 C. With 20 and 10 samples, tails this
+far out rest on the Gaussian fit alone, so read them as margins, not as measured rates.
+
+.. image:: failure_probability.png

@@ -281,3 +281,40 @@ ss and ff at commit 35ecd11, with the self-test's gate-level netlist; at ss cloc
 3.92 ns with 0 errors), and the checkerboard at ss, 1.3 V still reads 0 wrong bits.
 Every macro bench run of the attempts had 0 errors and 0 RWL violations at ff, and attempts 1
 to 3 also at ss.
+
+Supply current with the self-test idle
+--------------------------------------
+
+With the self-test's gate-level netlist in the macro bench, clocked with BIST_GO low, the
+supply current at tt was 259.0 uA against 250 uA: the macro drew 241.1 uA and the self-test
+17.9 uA, 11.5 uA of it the clock load of its 25 flip-flops. A one-off run of the standby deck
+with the macro bench's accesses in place of its own (a scratch copy at commit c3b0cb2, not
+kept) split the macro's current over the same window at tt: control 61.5 uA, the 16 extracted
+columns 116.5 uA, row decoder 25.4 uA, replica path and SAE driver 21.1 uA, write drivers
+7.9 uA. In a read, the low bitline falls from about 1.5 V to 0 V within 0.25 ns of SAE: the
+latch pulls it down through the isolation devices, which turn off about 0.55 ns after SAE, and
+the cell holds it there until the clock falls.
+
+Two attempts were made, each measured with the macro bench at tt (`signoff sim` in scratch
+copies of the tree of c3b0cb2 with only the named changes):
+
+1. A clock gate for the self-test. With BIST_GO low its flip-flops only reload their reset
+   state, so the clock now reaches them while BIST_GO is high, and for the one cycle after it
+   falls that takes them back to that state (also from any state at power-up). The collar's
+   two flip-flops stay on the free clock. A first gate, a latch open while CLK is low and an
+   AND, took 246.3 uA (self-test 5.2 uA), but the stock flow timed its latch as one that
+   borrows time from BIST_GO, which arrives while the latch is open, and so reported a slow
+   setup slack of exactly 0 ns. The gate is now the kit's integrated clock-gating cell in
+   synthesis (the flow's OPENROAD_CLKGATE) and the same latch and AND in the RTL benches. The
+   flow then gives a slow setup slack of 0.326 ns, down from 1.176 ns, because its clock tree
+   now delays the collar's clock to match the gated branch. Kept: the macro bench at tt gives
+   246.5 uA, of which the self-test draws 5.0 uA (`signoff sim` of the macro bench on this
+   tree, self-test gate-level netlist with the kit's clock-gating cell).
+2. On top of attempt 1, SAE also closed the selected row: the A[1:0] predecoder became an
+   AND4 with SAE's complement, and the dummy row an AND4 with that input tied high, so the
+   replica bitline still fell to 0 V. The column bench at ss gave 282.8 mV at SAE against
+   288.6 mV before. A first version, which cut the word-line enable in the control block with a
+   separate dummy enable, gave 208.3 mV, because its two enables no longer had the same gates
+   and loads. The supply current was 247.2 uA, no lower than attempt 1, because the low
+   bitline is already at 0 V when the row closes. Not kept: the saving needs the isolation
+   devices to turn off with SAE, which moves the sense amplifier's timing at every corner.

@@ -51,8 +51,39 @@ module wimsa_bist (
     final_operation = (element == LAST_ELEMENT) && (step == last_step) && last_address;
   end
 
+  // Clock gate. With BIST_GO low the flip-flops below only reload their reset
+  // state, so the clock reaches them while BIST_GO is high and for the one cycle
+  // after it falls that takes them there; an idle self-test then loads the clock
+  // with one latch and one AND gate instead of its flip-flops (supply current,
+  // self-test idle). The latch is open while CLK is low, so the enable can only
+  // change with CLK low and the gated clock has no glitch. A state other than
+  // the reset state, such as one from power-up, keeps the clock on until the
+  // next rising edge resets it.
+  // In synthesis the gate is the kit's integrated clock-gating cell (the flow's
+  // OPENROAD_CLKGATE with OPENROAD_CLKGATE defined), which the timing checks as a
+  // gate on the rising edge rather than as a latch that borrows time.
+  logic at_rest;
+  logic clock_enable;
+  logic gated_clk;
+
+  assign at_rest = armed && !running && !finishing && (element == 3'd0) && (step == 2'd0) &&
+                   (address == 4'd0) && !compare_pending && !compare_value && !BIST_DONE && !BIST_FAIL;
+  assign clock_enable = BIST_GO || !at_rest;
+
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE clock_gate (.CK(CLK), .E(clock_enable), .GCK(gated_clk));
+`else
+  logic enable_latched;
+
+  always_latch begin
+    if (!CLK) enable_latched = clock_enable;
+  end
+
+  assign gated_clk = CLK && enable_latched;
+`endif
+
   // Sequence and compare
-  always_ff @(posedge CLK) begin
+  always_ff @(posedge gated_clk) begin
     if (!BIST_GO) begin
       armed           <= 1'b1;
       running         <= 1'b0;
@@ -104,7 +135,7 @@ module wimsa_bist (
   end
 
   // Launch on the falling edge for half a cycle of setup and hold at the macro
-  always_ff @(negedge CLK) begin
+  always_ff @(negedge gated_clk) begin
     CEN <= !running;
     WEN <= !(running && is_write);
     A   <= address;

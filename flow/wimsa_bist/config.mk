@@ -10,6 +10,8 @@ export VERILOG_FILES = $(WIMSA_ROOT)/rtl/wimsa_bist.sv \
                        $(WIMSA_ROOT)/rtl/wimsa_collar.sv \
                        $(WIMSA_ROOT)/rtl/wimsa_bist_top.sv
 export SYNTH_HDL_FRONTEND = slang
+# Map the self-test's clock gate to the kit's integrated clock-gating cell
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(WIMSA_ROOT)/flow/wimsa_bist/constraint.sdc
 
 # Repair at the slowest and the fastest kit corner around the supply range

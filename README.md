@@ -55,7 +55,7 @@ from the model, which has been run at tt alone so far.
 | function_corners, errors | 0 bits | 0 at every corner | | schematic, extracted column |
 | checkerboard, errors | 0 bits | 0 at every corner, 1.4 V and 1.95 V | | schematic, extracted column |
 | march_c, BIST_FAIL | 0 | 0 in both modes, BIST_DONE at 3.91 us | tt, 1.8 V, both modes | schematic, extracted column |
-| supply_current | at most 250 uA | 240.2 uA without the self-test; 259.0 uA with its gate-level netlist, unmet (macro bench on the tree of 8b6cb9d) | tt, 1.8 V, 27 C | schematic, extracted column |
+| supply_current | at most 250 uA | 246.5 uA with the self-test's gate-level netlist clocked idle, run since | tt, 1.8 V, 27 C | schematic, extracted column, self-test gate level |
 | rwl_sequencing (the project's own row) | 0 cycles | 0 at every corner | | schematic, extracted column |
 | hold_leakage (stretch) | at most 1 nA a bit | 44.4 nA, unmet | ff, 1.95 V, 85 C | schematic, extracted column |
 | checkerboard_1v3 (stretch) | 0 bits | 0 | ss, 1.3 V, 0 C | schematic, extracted column |
@@ -69,8 +69,9 @@ from the model, which has been run at tt alone so far.
 
 The supply current rose from 199 uA to 240 uA when the extracted column replaced the schematic
 columns with their estimated wire loads. With the self-test's gate-level netlist in the macro
-bench, clocked with BIST_GO low, it is 259.0 uA, of which the self-test draws 17.9 uA (11.5 uA
-the clock load of its 25 flip-flops), so the row is not met (listed in `signoff/pending`). At SAE the
+bench, clocked with BIST_GO low, it was 259.0 uA, of which the self-test drew 17.9 uA (11.5 uA
+the clock load of its 25 flip-flops). With the self-test's clock gate it is 246.5 uA, of which
+the self-test draws 5.0 uA (design notes, Supply current with the self-test idle). At SAE the
 differential is 281 mV to 427 mV in normal reads and 229 mV to 333 mV in stress reads at every
 corner, with the low bitline at 0.98 V or above, and clock_to_q at ss is 3.68 ns in normal reads
 and 3.91 ns in stress reads (`doc/tables/read_timing.rst`, from `make read-timing` at commit
@@ -156,7 +157,9 @@ accesses, and BIST_DONE rises 193 clock periods after the first rising edge that
 high. BIST_FAIL is sticky and valid from then on. Functional accesses may start at the second
 rising edge after BIST_GO falls, or, after power-up, at the second rising edge with BIST_GO
 low, because the collar samples BIST_GO at the rising edge and switches at the falling edge
-after it.
+after it. While BIST_GO is low the self-test's flip-flops take the clock only until they hold
+their reset state: a clock gate (the kit's integrated clock-gating cell in synthesis) then
+stops it, so an idle self-test loads CLK with the gate and the collar's two flip-flops.
 
 ## Access cycle
 
