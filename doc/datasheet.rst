@@ -10,8 +10,9 @@ from 1.4 V to 1.95 V and from 0 C to 85 C at 50 MHz, with one supply.
 
 Every figure below names its run and says whether it comes from the schematic, from the
 extracted layout of the drawn column, or from the model. Unless a figure says otherwise, it
-comes from the CI run of `make test` on a clean clone of commit 3645f66. In that run the
-macro's blocks are schematics and all 16 columns are the extracted layout of the drawn column.
+comes from the CI run of `make test` on a clean clone of commit a759dcc. In that run the
+macro's blocks are schematics, all 16 columns are the extracted layout of the drawn column, and
+the macro bench holds the self-test's gate-level netlist on kit cells.
 
 Block diagram
 -------------
@@ -178,73 +179,72 @@ Electrical characteristics
      - at least 120 mV
      - 233.5 mV
      - sf, 1.4 V, 85 C
-     - schematic cell, CI run of 3645f66
+     - schematic cell, CI run of a759dcc
    * - Write margin, mean minus 3 sigma, 40 samples
      - at least 150 mV
      - 433.1 mV
      - fs, 1.4 V, 0 C
-     - schematic cell, CI run of 3645f66
+     - schematic cell, CI run of a759dcc
    * - Stress over normal read SNM mean
      - 0.4 to 0.7
      - 0.550 (223.4 mV over 406.2 mV)
      - tt, 1.8 V, 27 C
-     - schematic cell, CI run of 3645f66
+     - schematic cell, CI run of a759dcc
    * - Clock to valid data, 20 fF on Q
      - at most 8 ns
-     - 3.91 ns (stress read)
+     - 3.92 ns (stress read)
      - ss, 1.4 V, 0 C
-     - schematic blocks, extracted column, CI run of 3645f66
+     - schematic blocks, extracted column, CI run of a759dcc
    * - Bitline differential at SAE over the sense amplifier's offset sigma
      - at least 6
      - 29.8 (297.5 mV over 9.97 mV)
      - ss, 1.4 V, 0 C
-     - extracted column, schematic sense amplifier, CI run of 3645f66
+     - extracted column, schematic sense amplifier, CI run of a759dcc
    * - Bit errors, checkerboard and its inverse at 50 MHz
      - 0
      - 0 at every corner, 1.4 V and 1.95 V
      -
-     - schematic blocks, extracted column, CI run of 3645f66
+     - schematic blocks, extracted column, CI run of a759dcc
    * - March C- self-test, BIST_FAIL
      - 0
      - 0 in both modes
      - tt, 1.8 V, 27 C
-     - schematic blocks, extracted column, self-test RTL in d_cosim, CI run of 3645f66
+     - schematic blocks, extracted column, self-test RTL in d_cosim, CI run of a759dcc
    * - Supply current, alternating write and read at 50 MHz, self-test idle
      - at most 250 uA
-     - 259.0 uA, not met (241.1 uA macro, 17.9 uA self-test)
+     - 246.5 uA (241.5 uA macro, 5.0 uA self-test)
      - tt, 1.8 V, 27 C
-     - schematic blocks, extracted column, self-test's gate-level netlist, macro bench run
-       at commit 8b6cb9d
+     - schematic blocks, extracted column, self-test's gate-level netlist, CI run of a759dcc
    * - Hold leakage a bit (stretch)
      - at most 1 nA
-     - 44.4 nA, not met
+     - 33.7 nA, not met
      - ff, 1.95 V, 85 C
-     - schematic blocks, extracted column, CI run of 3645f66
+     - schematic blocks, extracted column, CI run of a759dcc
    * - Checkerboard at 1.3 V (stretch)
      - 0
      - 0
      - ss, 1.3 V, 0 C
-     - schematic blocks, extracted column, CI run of 3645f66
+     - schematic blocks, extracted column, CI run of a759dcc
    * - Model differential against the extracted column
      - within 15%
-     - not yet recorded
-     -
-     - model
+     - 6.7% (stress read), 4.5% at worst in normal reads
+     - fs (stress), tt (normal)
+     - model against the extracted column, CI run of a759dcc
    * - Self-test RTL bench and reset test
      - 0 failures, 0 unknown outputs
      - 0 and 0
      -
-     - RTL in Icarus, `signoff sim` of bist_rtl at commit 8b6cb9d
+     - RTL in Icarus, CI run of a759dcc
    * - Self-test through the stock OpenROAD flow
      - 0 violations, slack at least 0
-     - 0 violations, slack 1.176 ns (slow), 0.174 ns (fast)
+     - 0 violations, slack 0.326 ns (slow, setup), 0.185 ns (fast, hold)
      - slow and fast Liberty, 5% derate
-     - routed block, bist_flow bench at commit 8b6cb9d
+     - routed block, CI run of a759dcc
 
-The supply current and the hold leakage are not met yet. The leakage breakdown by block and
-the attempts on the largest leakers are in the design notes (Hold leakage). The write drivers'
-longer PMOS, kept from those attempts, are not in the run of 3645f66. With them the macro
-bench gives 33.7 nA a bit at ff (run at commit 35ecd11).
+The hold leakage, a stretch row, is not met. The leakage breakdown by block and the attempts on
+the largest leakers are in the design notes (Hold leakage). The supply current is met since the
+self-test's clock is gated while it idles (design notes, Supply current with the self-test
+idle).
 
 Stress read and test use
 ------------------------
@@ -270,6 +270,11 @@ the whole march.
 The collar samples BIST_GO at the rising edge, as the self-test does, and switches the macro's
 inputs at the following falling edge. Functional accesses may start at the second rising edge
 after BIST_GO falls, or after power-up at the second rising edge with BIST_GO low.
+
+While BIST_GO is low, a clock gate (the kit's integrated clock-gating cell) stops the
+self-test's clock once its flip-flops hold their reset state, one cycle after BIST_GO falls or
+after power-up. The idle self-test then loads CLK with the gate and the collar's two
+flip-flops, and draws about 5 uA at tt, 1.8 V, 27 C and 50 MHz.
 
 Area
 ----

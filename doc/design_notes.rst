@@ -308,8 +308,8 @@ copies of the tree of c3b0cb2 with only the named changes):
    synthesis (the flow's OPENROAD_CLKGATE) and the same latch and AND in the RTL benches. The
    flow then gives a slow setup slack of 0.326 ns, down from 1.176 ns, because its clock tree
    now delays the collar's clock to match the gated branch. Kept: the macro bench at tt gives
-   246.5 uA, of which the self-test draws 5.0 uA (`signoff sim` of the macro bench on this
-   tree, self-test gate-level netlist with the kit's clock-gating cell).
+   246.5 uA, of which the self-test draws 5.0 uA (`signoff sim` of the macro bench on the
+   tree of commit a759dcc, self-test gate-level netlist with the kit's clock-gating cell).
 2. On top of attempt 1, SAE also closed the selected row: the A[1:0] predecoder became an
    AND4 with SAE's complement, and the dummy row an AND4 with that input tied high, so the
    replica bitline still fell to 0 V. The column bench at ss gave 282.8 mV at SAE against

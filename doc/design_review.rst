@@ -179,6 +179,8 @@ exists.
        Macro bench step control with the extracted column). The extracted column is in the
        macro benches with its parallel fingers merged (267 instances to 171), which brought a
        run from 4.6 GB to 3.35 GB. Not closed: the clean-clone CI run of 3645f66 took
-       462 minutes of user CPU (95 minutes of wall time on 8 cores), far above the 180 minutes
-       that a 2-core machine finishes within 120 minutes.
+       462 minutes of user CPU (95 minutes of wall time on 8 cores), and that of a759dcc, with
+       the self-test's gate-level netlist in the macro bench (4.4 GB a run, so five runs at
+       once) and three planted faults, 504 minutes of user CPU and 137 minutes of wall time,
+       far above the 180 minutes that a 2-core machine finishes within 120 minutes.
      - CI run time in the README's simulation-time table, listed in signoff/pending.

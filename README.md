@@ -36,36 +36,36 @@ the access sequences in `wimsa/patterns.py`.
 
 ## Results
 
-Every figure comes from the CI run of `make test` on a clean clone of commit 3645f66, except
-the rows marked "run since", which come from `signoff sim` runs of the benches added after it. The
-bitcell and macro rows come from `signoff run -j 6 signoff/wimsa.toml`. The bitcell rows are
+Every figure comes from the CI run of `make test` on a clean clone of commit a759dcc. The
+bitcell and macro rows come from `signoff run -j 5 signoff/wimsa.toml`. The bitcell rows are
 simulated on the schematic cell. The macro rows are simulated on the schematic blocks with the
-extracted layout of the drawn column in all 16 columns (parallel fingers merged). The column rows come from
-`signoff run -j 6 signoff/wimsa_column.toml`, on the extracted layout. Only model_agreement comes
-from the model, which has been run at tt alone so far.
+extracted layout of the drawn column in all 16 columns (parallel fingers merged), and the macro
+bench holds the self-test's gate-level netlist on kit cells. The column rows come from
+`signoff run -j 5 signoff/wimsa_column.toml`, on the extracted layout. Only model_agreement comes
+from the model.
 
 | Row | Limit | Result | Worst condition | Source |
 |---|---|---|---|---|
 | read_snm, mean minus 3 sigma, 40 samples | at least 120 mV | 233.5 mV | sf, 1.4 V, 85 C | schematic |
 | write_margin, mean minus 3 sigma, 40 samples | at least 150 mV | 433.1 mV | fs, 1.4 V, 0 C | schematic |
 | stress_snm_ratio, stress over normal SNM mean | 0.4 to 0.7 | 0.550 (223.4 mV over 406.2 mV) | tt, 1.8 V, 27 C | schematic |
-| clock_to_q, 20 fF on Q | at most 8 ns | 3.91 ns (stress read) | ss, 1.4 V, 0 C | schematic, extracted column |
+| clock_to_q, 20 fF on Q | at most 8 ns | 3.92 ns (stress read) | ss, 1.4 V, 0 C | schematic, extracted column |
 | sense_margin, bitline_diff over sa_offset_sigma | at least 6 | 29.8 (297.5 mV over 9.97 mV) | ss, 1.4 V, 0 C | schematic, extracted column (offset: schematic sense amplifier) |
 | function_typical, errors | 0 bits | 0 | tt | schematic, extracted column |
 | function_corners, errors | 0 bits | 0 at every corner | | schematic, extracted column |
 | checkerboard, errors | 0 bits | 0 at every corner, 1.4 V and 1.95 V | | schematic, extracted column |
-| march_c, BIST_FAIL | 0 | 0 in both modes, BIST_DONE at 3.91 us | tt, 1.8 V, both modes | schematic, extracted column |
-| supply_current | at most 250 uA | 246.5 uA with the self-test's gate-level netlist clocked idle, run since | tt, 1.8 V, 27 C | schematic, extracted column, self-test gate level |
+| march_c, BIST_FAIL | 0 | 0 in both modes, BIST_DONE at 3.91 us | tt, 1.8 V, both modes | schematic, extracted column, self-test RTL in d_cosim |
+| supply_current | at most 250 uA | 246.5 uA (self-test clocked idle: 5.0 uA) | tt, 1.8 V, 27 C | schematic, extracted column, self-test gate level |
 | rwl_sequencing (the project's own row) | 0 cycles | 0 at every corner | | schematic, extracted column |
-| hold_leakage (stretch) | at most 1 nA a bit | 44.4 nA, unmet | ff, 1.95 V, 85 C | schematic, extracted column |
+| hold_leakage (stretch) | at most 1 nA a bit | 33.7 nA, unmet | ff, 1.95 V, 85 C | schematic, extracted column |
 | checkerboard_1v3 (stretch) | 0 bits | 0 | ss, 1.3 V, 0 C | schematic, extracted column |
 | column_function, errors | 0 bits | 0 at every corner | | extracted column |
 | column_area (stretch) | | 1,038.7 um2 | | layout |
-| model_agreement | at most 15% | 4.5% and 5.1% (normal and stress), run since | tt | model against extracted column, `signoff sim` of the model bench on commit 7ad1615 |
-| bist_bench, failures | 0 | 0 of 23 cases, run since | | RTL in Icarus, `signoff sim` of bist_rtl on 8b6cb9d |
-| bist_reset, unknown outputs | 0 | 0 of 70 output bits, run since | | RTL in Icarus, same run |
-| bist_route, violations | 0 | 0, run since | | routed block, bist_flow bench on the tree of 8b6cb9d |
-| bist_slack_slow, bist_slack_fast | at least 0 ns | 1.176 ns and 0.174 ns, run since | slow and fast Liberty, 5% derate | routed block, same run |
+| model_agreement | at most 15% | 6.7% (stress read), 4.5% at worst in normal reads | fs (stress), tt (normal) | model against extracted column |
+| bist_bench, failures | 0 | 0 of 23 cases | | RTL in Icarus |
+| bist_reset, unknown outputs | 0 | 0 of 70 output bits | | RTL in Icarus |
+| bist_route, violations | 0 | 0 | | routed block, stock OpenROAD flow |
+| bist_slack_slow, bist_slack_fast | at least 0 ns | 0.326 ns (setup) and 0.185 ns (hold) | slow and fast Liberty, 5% derate | routed block, stock OpenROAD flow |
 
 The supply current rose from 199 uA to 240 uA when the extracted column replaced the schematic
 columns with their estimated wire loads. With the self-test's gate-level netlist in the macro
@@ -197,29 +197,30 @@ holds 3.35 GB.
 ## Simulation time
 
 The kit's device models give every transistor its own body nodes, so the full macro (about
-3,900 devices) is a slow circuit. Every macro deck uses the KLU solver. The figures below are
-wall times of single-threaded ngspice runs in the CI run of commit 3645f66, with six runs
-sharing 8 cores. Every macro deck simulates the extracted column in all 16 columns.
+3,900 devices, and about 1,400 more in the self-test's gate-level netlist in the macro bench) is
+a slow circuit. Every macro deck uses the KLU solver. The figures below are wall times of
+single-threaded ngspice runs in the CI run of commit a759dcc, with five runs sharing 8 cores.
+Every macro deck simulates the extracted column in all 16 columns.
 
 | Run | Simulated time | Time | Per 20 ns clock period | Step control |
 |---|---|---|---|---|
-| macro bench, tt | 500 ns | 1,215 s | 48.6 s | 50 ps step limit, no bypass |
-| checkerboard, tt, 1.4 V | 1480 ns (64 accesses) | 1,191 s | 16.1 s | 5 ns step limit, device bypass |
-| march, tt, with the self-test in d_cosim | 3950 ns (192 accesses) | 2,412 s (stress mode off) and 2,236 s (on) | 12.2 s | 5 ns step limit, device bypass, xtrtol=7 |
+| macro bench, tt, with the self-test's gate-level netlist | 500 ns | 1,855 s | 74.2 s | 50 ps step limit, no bypass |
+| checkerboard, tt, 1.4 V | 1480 ns (64 accesses) | 1,007 s | 13.6 s | 5 ns step limit, device bypass |
+| march, tt, with the self-test in d_cosim | 3950 ns (192 accesses) | 2,458 s (stress mode off) and 2,338 s (on) | 12.4 s | 5 ns step limit, device bypass, xtrtol=7 |
 
 The macro bench measures the bitline differential at SAE and clock_to_q, and a coarser step
-misplaced SAE against the falling bitline by up to 0.1 ns, so it runs about four times slower
+misplaced SAE against the falling bitline by up to 0.1 ns, so it runs about five times slower
 than the other decks a period. In a deck with XSPICE devices ngspice lowers trtol from 7 to 1,
-so the march deck sets `xtrtol=7`. Both configurations ran in sequence: the sign-off of
-`signoff/wimsa.toml` took 87 minutes of wall time for its spec group on 8 cores, and the whole CI
-run (`.ci/run` on a clean clone) took 95 minutes of wall time and 462 minutes of user CPU. The
-march runs started 40 minutes into the spec group, after the macro and most checkerboard runs,
-and set its wall time. Its
-verdicts were SIGNOFF OPEN for `signoff/wimsa.toml` and SIGNOFF PASS for
-`signoff/wimsa_column.toml`. A full-macro
-run holds about 3.4 GB, and 4.4 GB with the self-test's gate-level netlist in the macro bench,
-so `make test` now runs at most five simulations at once. On a 2-core machine
-the same run would not finish within CI's 120 minutes, which is listed in `signoff/pending`.
+so the march deck sets `xtrtol=7`. Both configurations ran in sequence. The spec group of
+`signoff/wimsa.toml` took 109 minutes of wall time on 8 cores: signoff starts the runs in the
+order of the specification's rows, so the five macro corners (4.4 GB each, at most five runs at
+once) run first, then the checkerboard runs, and the march runs start about 64 minutes in and
+set the group's wall time. The faults check after it took 23 minutes. The whole CI run (`.ci/run`
+on a clean clone of a759dcc, empty HOME) took 137 minutes of wall time and 504 minutes of user
+CPU on this 8-core machine, exit 0, with the verdict SIGNOFF PASS for both configurations.
+A full-macro run holds about 3.4 GB, and 4.4 GB with the self-test's gate-level netlist in the
+macro bench, so `make test` runs at most five simulations at once. On a 2-core machine the same
+run would not finish within CI's 120 minutes, which is listed in `signoff/pending`.
 
 ## Documents
 
@@ -234,4 +235,4 @@ the same run would not finish within CI's 120 minutes, which is listed in `signo
 - `doc/tables/failure_probability.rst` and `doc/failure_probability.png`: the model's bit failure
   probability against supply at every corner in both modes, and each mode's Vmin, from
   `make failure-probability`.
-- `doc/datasheet.rst`: the datasheet, a user guide to the macro (draft).
+- `doc/datasheet.rst`: the datasheet, a user guide to the macro.
