@@ -197,7 +197,7 @@ holds 3.35 GB.
 ## Simulation time
 
 The kit's device models give every transistor its own body nodes, so the full macro (about
-3,900 devices, and about 1,400 more in the self-test's gate-level netlist in the macro bench) is
+3,900 devices, and 1,652 more in the self-test's gate-level netlist in the macro bench) is
 a slow circuit. Every macro deck uses the KLU solver. The figures below are wall times of
 single-threaded ngspice runs in the CI run of commit a759dcc, with five runs sharing 8 cores.
 Every macro deck simulates the extracted column in all 16 columns.
