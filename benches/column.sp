@@ -163,9 +163,8 @@ XBD0 d_src 0 0 vio vio d0 sky130_fd_sc_hd__buf_2
 VTM tm_src 0 {tm_stress*vdd}
 XBTM tm_src 0 0 vio vio tm_stress sky130_fd_sc_hd__buf_2
 
-* SAE is timed against a bitline that falls by volts a nanosecond: a 50 ps step limit, as in
-* the macro bench (with a 5 ns limit a mismatch sample at ss read two wrong bits that it reads
-* right at 50 ps)
+* SAE is timed against a bitline that falls by volts a nanosecond: a 50 ps step limit (with a
+* 5 ns limit a mismatch sample at ss read two wrong bits that it reads right at 50 ps)
 .options klu
 .save v(q) v(sae) v(bl) v(blb)
 .tran 0.5n 265n 0 50p

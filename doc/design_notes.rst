@@ -188,8 +188,9 @@ Step control              clock_to_q   diff at     CLK to WL     Time    Wall ti
 
 A coarser limit moves the word line's edge by up to 0.25 ns and clock_to_q by up to 0.26 ns,
 and the differential at SAE with it, and device bypass alone saves 15% of the time but moved
-leakage_per_bit from 0.353 nA to 0.320 nA (10%). The macro bench stays at 50 ps without
-bypass. The checkerboard and march decks only read bits, and keep their 5 ns limit with bypass.
+leakage_per_bit from 0.353 nA to 0.320 nA (10%). The macro bench stayed at 50 ps without
+bypass, until the step was handed to the truncation error (see CI over its 120 minutes). The
+checkerboard and march decks only read bits, and keep their 5 ns limit with bypass.
 
 Crossings
 ---------
@@ -318,3 +319,84 @@ copies of the tree of c3b0cb2 with only the named changes):
    and loads. The supply current was 247.2 uA, no lower than attempt 1, because the low
    bitline is already at 0 V when the row closes. Not kept: the saving needs the isolation
    devices to turn off with SAE, which moves the sense amplifier's timing at every corner.
+
+CI over its 120 minutes
+-----------------------
+
+The clean-clone CI of a759dcc took 137 minutes on this 8-core machine, and the project's CI
+stopped the same run at its limit of 120 minutes, in the faults check. Where the time went, from
+the file times of that run's folders: the spec group took 109 minutes; its runs start in the order
+of the specification's rows, five at once, so the two march runs (40 minutes each) started 63
+and 70 minutes in, behind the 440 bitcell runs (6.5 minutes), the five macro-bench corners (26 to
+32 minutes each) and ten checkerboard runs (14 to 17 minutes each). The faults check took 23
+minutes: signoff gives each of the three planted faults one of the five cores, and
+bitcell_read_pulldown_drain runs the 400 bitcell runs of read_snm one after another, 3.5 s each.
+The column's configuration took 4 minutes after both.
+
+Profiles of single runs (ngspice's rusage, with signoff's start-up file, each named change alone):
+
+* In the kit's HSPICE compatibility mode, which signoff sets for sky130, ngspice solves each point
+  of a DC sweep as a new operating point. The bitcell bench's four butterfly sweeps of 1 mV steps
+  took 4.0 s of its 5.0 s at tt, 1.8 V, 27 C, against 1.2 s for the whole bench without that
+  mode.
+* A checkerboard run at tt, 1.4 V takes 87 to 95 time points a 20 ns period, six Newton
+  iterations each, and rejects one point in five by its truncation error (an iteration limit of
+  20 or 40 in place of 10 gave the same 3097 iterations over the first 200 ns). Of about 95
+  points a period, 25 fell within 0.2 ns of a clock edge, where each PWL corner restarts the
+  step small: the inputs ramped 50 ps after the clock's falling edge began, so that edge had
+  four corners in 150 ps.
+
+Changes, each measured on its own:
+
+1. The bitcell bench sweeps in 2 mV steps. Against 1 mV steps, 20 samples at the rows' conditions
+   (every corner at 0 C and 85 C, and tt at 1.8 V, 27 C) moved by at most 0.5 mV in read SNM,
+   0.02 mV in stress SNM and not at all in write margin, and the 20 runs took 55% of the time.
+   40 runs one after another (sf, 1.4 V, 85 C, `signoff sim -j 1`, two other runs beside them)
+   took 77 s.
+2. The checkerboard and macro benches ramp their inputs over the clock's falling edge. Over the
+   first 200 ns of the checkerboard at tt, 1.4 V: 438 time points against 492 and 54.4 s of
+   analysis against 66.8 s.
+3. The macro bench's step is held by its truncation error at a seventh of ngspice's default
+   (trtol=1) with a 1 ns limit, in place of a flat 50 ps limit, still without device bypass.
+   Tried on the run deck of the CI run of a759dcc at ss, 1.4 V, 0 C, with two to five macro
+   runs at once on this machine (wall time of each):
+
+   ==========================  ===========  ==========  ========  ===========  ======  ========
+   Step control                clock_to_q   diff at     idd       leakage a    Time    Wall
+                               (ns)         SAE (mV)    (uA)      bit (nA)     points  (min)
+   ==========================  ===========  ==========  ========  ===========  ======  ========
+   50 ps limit (CI run)        3.916        297.6       183.6     0.3529       10,432  25.7
+   trtol=1, 0.1 ns limit       3.902        295.5       183.8     0.3546       6,832   23.2
+   trtol=1, 0.2 ns limit       3.908        295.4       183.8     0.3553       5,030   19.4
+   trtol=1, 1 ns limit         3.901        296.2       183.7     0.3553       3,737   13.4
+   trtol=1, 5 ns limit         3.903        296.2       183.7     0.3447       3,589   13.3
+   trtol=2, 0.2 ns limit       3.926        298.8       183.1     0.3622       4,158   16.8
+   reltol=1e-4, 0.5 ns limit   3.894        297.2       183.8     0.3549       4,589   19.7
+   ==========================  ===========  ==========  ========  ===========  ======  ========
+
+   The 50 ps row is the CI run's, with other runs beside it than in the trials. With trtol=1,
+   CLK to SAE came 8 to 27 ps earlier than at 50 ps in each of the six reads that change Q,
+   and the four limits from 0.1 ns to 5 ns agreed with each other within 7 ps in clock_to_q and
+   0.8 mV at SAE. The 5 ns limit moved leakage_per_bit, an average over the stopped clock's
+   last 50 ns, by 3%; the 1 ns limit keeps it within 0.2% of the 0.1 ns and 0.2 ns limits,
+   and is kept.
+   At tt, 1.8 V, 27 C the macro bench with trtol=1 (0.2 ns and 1 ns limits, `signoff sim` and
+   the CI run's deck) gave CLK to SAE 45 to 59 ps earlier than the CI run's 50 ps limit in each
+   of the six reads, and clock_to_q 1.623 ns to 1.625 ns against 1.670 ns, with the inputs on
+   the clock's falling edge or 50 ps after it alike: the flat 50 ps step was coarse against the
+   faster edges at tt. The supply current was 245.95 uA against 246.48 uA, and the 1 ns limit
+   took 3,594 time points against 10,432.
+4. The column's configuration runs beside the macro's, on two cores, and its output is printed
+   after the macro's.
+
+Not kept:
+
+* Gear integration in the checkerboard deck: 671 time points and 186 rejected over the first
+  200 ns, against 492 and 103, and 32% more analysis time.
+* The model bench's column read and replica runs with trtol=1 and a 0.2 ns limit: 16% to 18% faster at ss and fs,
+  but the column's differential at SAE at ss moved from 307.3 mV to 287.6 mV in a normal read,
+  so the model bench keeps its 50 ps limit.
+* More runs at once: the macro bench holds 4.4 GB and its five corners start together, so a
+  sixth run beside them (a checkerboard run, 3.35 GB) would need 25.3 GB of the machine's
+  24.1 GB. The faults check hands the planted faults the run's cores divided by their number,
+  so it stays at one core a fault.

@@ -27,11 +27,16 @@ def leakage_window(sequence):
 
 
 def pin_levels(sequence):
-    """Per pin, the level (0 or 1) from each cycle's launch time, which is the falling edge before it."""
+    """Per pin, the level (0 or 1) from each cycle's launch time, which is the falling edge before it.
+
+    An input ramps over the same 100 ps as the clock's falling edge, so the two share their corners:
+    each PWL corner makes ngspice restart its step small, and inputs 50 ps after the clock's edge
+    cost the checkerboard deck 12% more time points (design notes, CI over its 120 minutes).
+    """
     levels = {name: [] for name in ["CEN", "WEN", "TM_STRESS", *[f"A{i}" for i in range(4)], *[f"D{i}" for i in range(16)]]}
     previous = {"address": 0, "data": 0}
     for cycle, access in enumerate(sequence):
-        launch = rising_edge(cycle) - PERIOD_NS / 2
+        launch = rising_edge(cycle) - PERIOD_NS / 2 - EDGE_NS / 2
         address = access.address if access.op != "idle" else previous["address"]
         data = access.data if access.op == "write" else previous["data"]
         values = {"CEN": int(access.op == "idle"), "WEN": int(access.op != "write"), "TM_STRESS": int(access.stress)}
@@ -41,7 +46,7 @@ def pin_levels(sequence):
             levels[name].append((launch, value))
         previous = {"address": address, "data": data}
     # deselect once the sequence is over
-    launch = rising_edge(len(sequence)) - PERIOD_NS / 2
+    launch = rising_edge(len(sequence)) - PERIOD_NS / 2 - EDGE_NS / 2
     levels["CEN"].append((launch, 1))
     return levels
 
@@ -104,12 +109,17 @@ def selftest():
 
 # The macro bench times SAE against the falling bitline, which falls by volts a nanosecond, and a
 # coarse step misplaced SAE by up to 0.1 ns there (a 9 mV differential at fs where a 50 ps step
-# gives 259 mV). The checkerboard bench only reads bits, so it keeps the cheap settings.
+# gives 259 mV). Its step is held by the truncation error at a seventh of ngspice's default
+# (trtol=1), with a 1 ns limit, and no device bypass: at ss this took about a third of the time
+# points of a flat 50 ps limit, and clock_to_q, bitline_diff, idd and leakage_per_bit stayed
+# within 15 ps, 1.4 mV, 0.1 uA and 0.7% of it; a 5 ns limit moved leakage_per_bit by 3% (design
+# notes, CI over its 120 minutes). The checkerboard bench only reads bits, so it keeps the cheap
+# settings.
 STEP_CONTROL = {
-    True: ".options klu",
+    True: ".options klu trtol=1",
     False: "* KLU with device bypass, and a 5 ns step limit in place of TSTEP between the clock edges\n.options klu bypass=1",
 }
-STEP_LIMIT = {True: "50p", False: "5n"}
+STEP_LIMIT = {True: "1n", False: "5n"}
 
 SAVED = (["v(clk)", "v(xdut.pch_b)", "v(xdut.sae)", "v(xdut.dwl)", "v(xdut.bl15)", "v(xdut.blb15)", "i(vdd)"]
          + [f"v(q{i})" for i in range(16)] + [f"v(xdut.wl{i})" for i in range(16)] + [f"v(xdut.rwl{i})" for i in range(16)])
