@@ -76,23 +76,11 @@ macro: merged selftest-gates
 # Whole sign-off, then the open items, whatever the verdict. The macro bench with the
 # self-test's gate-level netlist holds 4.4 GB resident and the other macro decks 3.4 GB, and
 # the five macro-bench corners start together, so at most five runs go at once on 24 GB.
-# The column's configuration (its DRC, LVS, extraction and column bench, small runs on two
-# cores) runs beside the macro's on the cores that the macro's five runs leave, and its
-# output is printed once both have ended.
+# The configurations run one after the other: a column-bench run holds 1.4 GB, and one beside
+# the five macro-bench corners left 0.7 GB of the machine free.
 SIGNOFF_JOBS ?= 5
-COLUMN_JOBS ?= 2
-OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 signoff: cosim selftest-gates layout merged
-	mkdir -p build/logs
-	status=0; pids=""; for config in $(OTHER_CONFIGS); do \
-		log=build/logs/signoff_$$(basename $$config .toml).log; \
-		signoff run -j $(COLUMN_JOBS) $$config > $$log 2>&1 & pids="$$pids $$!:$$config"; \
-	done; \
-	echo "signoff run $(CONFIG)"; signoff run -j $(SIGNOFF_JOBS) $(CONFIG) || status=1; \
-	for entry in $$pids; do \
-		config=$${entry#*:}; echo; echo "signoff run $$config"; \
-		wait $${entry%%:*} || status=1; cat build/logs/signoff_$$(basename $$config .toml).log; \
-	done; \
+	status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Runs outside CI, each writing its table into doc/ with the commit that it simulated

@@ -10,7 +10,7 @@ from 1.4 V to 1.95 V and from 0 C to 85 C at 50 MHz, with one supply.
 
 Every figure below names its run and says whether it comes from the schematic, from the
 extracted layout of the drawn column, or from the model. Unless a figure says otherwise, it
-comes from the CI run of `make test` on a clean clone of commit a759dcc. In that run the
+comes from the CI run of `make test` on a clean clone of commit eba779e. In that run the
 macro's blocks are schematics, all 16 columns are the extracted layout of the drawn column, and
 the macro bench holds the self-test's gate-level netlist on kit cells.
 
@@ -179,67 +179,67 @@ Electrical characteristics
      - at least 120 mV
      - 233.5 mV
      - sf, 1.4 V, 85 C
-     - schematic cell, CI run of a759dcc
+     - schematic cell, CI run of eba779e
    * - Write margin, mean minus 3 sigma, 40 samples
      - at least 150 mV
      - 433.1 mV
      - fs, 1.4 V, 0 C
-     - schematic cell, CI run of a759dcc
+     - schematic cell, CI run of eba779e
    * - Stress over normal read SNM mean
      - 0.4 to 0.7
      - 0.550 (223.4 mV over 406.2 mV)
      - tt, 1.8 V, 27 C
-     - schematic cell, CI run of a759dcc
+     - schematic cell, CI run of eba779e
    * - Clock to valid data, 20 fF on Q
      - at most 8 ns
-     - 3.92 ns (stress read)
+     - 3.91 ns (stress read)
      - ss, 1.4 V, 0 C
-     - schematic blocks, extracted column, CI run of a759dcc
+     - schematic blocks, extracted column, CI run of eba779e
    * - Bitline differential at SAE over the sense amplifier's offset sigma
      - at least 6
-     - 29.8 (297.5 mV over 9.97 mV)
+     - 29.7 (295.7 mV over 9.97 mV)
      - ss, 1.4 V, 0 C
-     - extracted column, schematic sense amplifier, CI run of a759dcc
+     - extracted column, schematic sense amplifier, CI run of eba779e
    * - Bit errors, checkerboard and its inverse at 50 MHz
      - 0
      - 0 at every corner, 1.4 V and 1.95 V
      -
-     - schematic blocks, extracted column, CI run of a759dcc
+     - schematic blocks, extracted column, CI run of eba779e
    * - March C- self-test, BIST_FAIL
      - 0
      - 0 in both modes
      - tt, 1.8 V, 27 C
-     - schematic blocks, extracted column, self-test RTL in d_cosim, CI run of a759dcc
+     - schematic blocks, extracted column, self-test RTL in d_cosim, CI run of eba779e
    * - Supply current, alternating write and read at 50 MHz, self-test idle
      - at most 250 uA
-     - 246.5 uA (241.5 uA macro, 5.0 uA self-test)
+     - 246.0 uA (241.0 uA macro, 5.0 uA self-test)
      - tt, 1.8 V, 27 C
-     - schematic blocks, extracted column, self-test's gate-level netlist, CI run of a759dcc
+     - schematic blocks, extracted column, self-test's gate-level netlist, CI run of eba779e
    * - Hold leakage a bit (stretch)
      - at most 1 nA
      - 33.7 nA, not met
      - ff, 1.95 V, 85 C
-     - schematic blocks, extracted column, CI run of a759dcc
+     - schematic blocks, extracted column, CI run of eba779e
    * - Checkerboard at 1.3 V (stretch)
      - 0
      - 0
      - ss, 1.3 V, 0 C
-     - schematic blocks, extracted column, CI run of a759dcc
+     - schematic blocks, extracted column, CI run of eba779e
    * - Model differential against the extracted column
      - within 15%
      - 6.7% (stress read), 4.5% at worst in normal reads
      - fs (stress), tt (normal)
-     - model against the extracted column, CI run of a759dcc
+     - model against the extracted column, CI run of eba779e
    * - Self-test RTL bench and reset test
      - 0 failures, 0 unknown outputs
      - 0 and 0
      -
-     - RTL in Icarus, CI run of a759dcc
+     - RTL in Icarus, CI run of eba779e
    * - Self-test through the stock OpenROAD flow
      - 0 violations, slack at least 0
      - 0 violations, slack 0.326 ns (slow, setup), 0.185 ns (fast, hold)
      - slow and fast Liberty, 5% derate
-     - routed block, CI run of a759dcc
+     - routed block, CI run of eba779e
 
 The hold leakage, a stretch row, is not met. The leakage breakdown by block and the attempts on
 the largest leakers are in the design notes (Hold leakage). The supply current is met since the

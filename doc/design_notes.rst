@@ -386,16 +386,26 @@ Changes, each measured on its own:
    the clock's falling edge or 50 ps after it alike: the flat 50 ps step was coarse against the
    faster edges at tt. The supply current was 245.95 uA against 246.48 uA, and the 1 ns limit
    took 3,594 time points against 10,432.
-4. The column's configuration runs beside the macro's, on two cores, and its output is printed
-   after the macro's.
+
+The clean-clone CI run of eba779e, which holds changes 1 to 3 and ran the column's configuration
+beside the macro's, took 93 minutes of wall time and 370 minutes of user CPU (exit 0, SIGNOFF PASS
+for both configurations): the spec group 81 minutes, with the bitcell runs done 3.7 minutes in,
+the macro-bench corners (about 15 minutes each) 21 minutes in and the march runs started 47
+minutes in, and the faults check 11 minutes. Its figures are within 5 ps, 2 mV and 0.6 uA of those
+of a759dcc, whose circuits are the same: clock_to_q 3.912 ns at ss, 295.7 mV at SAE, 245.95 uA at
+tt, 33.7 nA a bit at ff, read SNM 233.5 mV and write margin 433.1 mV at their worst corners.
 
 Not kept:
 
 * Gear integration in the checkerboard deck: 671 time points and 186 rejected over the first
   200 ns, against 492 and 103, and 32% more analysis time.
-* The model bench's column read and replica runs with trtol=1 and a 0.2 ns limit: 16% to 18% faster at ss and fs,
-  but the column's differential at SAE at ss moved from 307.3 mV to 287.6 mV in a normal read,
-  so the model bench keeps its 50 ps limit.
+* The model bench's column read and replica runs with trtol=1 and a 0.2 ns limit: 16% to 18%
+  faster at ss and fs, but the column's differential at SAE at ss moved from 307.3 mV to
+  287.6 mV in a normal read, so the model bench keeps its 50 ps limit.
+* The column's configuration beside the macro's, on two cores: in the CI run of eba779e its
+  last column-bench run (1.42 GB) ran beside the five macro-bench corners (4.31 GB to 4.38 GB
+  each) with 0.7 GB of the machine's memory left, and a second one at that moment would not have
+  fitted. The configurations run one after the other again.
 * More runs at once: the macro bench holds 4.4 GB and its five corners start together, so a
   sixth run beside them (a checkerboard run, 3.35 GB) would need 25.3 GB of the machine's
   24.1 GB. The faults check hands the planted faults the run's cores divided by their number,

@@ -176,11 +176,17 @@ exists.
        decks use device bypass and a 5 ns step limit. The macro bench needs a 50 ps step limit
        for its timing figures, which costs about four times its old CPU; coarser limits and
        device bypass moved clock_to_q by up to 0.26 ns and leakage by 10% (design notes,
-       Macro bench step control with the extracted column). The extracted column is in the
+       Macro bench step control with the extracted column), until its step was handed to the
+       truncation error below. The extracted column is in the
        macro benches with its parallel fingers merged (267 instances to 171), which brought a
        run from 4.6 GB to 3.35 GB. Not closed: the clean-clone CI run of 3645f66 took
        462 minutes of user CPU (95 minutes of wall time on 8 cores), and that of a759dcc, with
        the self-test's gate-level netlist in the macro bench (4.4 GB a run, so five runs at
        once) and three planted faults, 504 minutes of user CPU and 137 minutes of wall time,
-       far above the 180 minutes that a 2-core machine finishes within 120 minutes.
+       and the project's CI stopped that run at 120 minutes. The bitcell bench now sweeps in
+       2 mV steps, the macro bench holds its step by the truncation error (trtol=1, 1 ns limit)
+       in place of the flat 50 ps limit, and the macro and checkerboard benches ramp their
+       inputs over the clock's falling edge (design notes, CI over its 120 minutes): the CI run
+       of eba779e took 370 minutes of user CPU and 93 minutes of wall time, still far above
+       the 180 minutes that a 2-core machine finishes within 120 minutes.
      - CI run time in the README's simulation-time table, listed in signoff/pending.

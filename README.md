@@ -36,12 +36,13 @@ the access sequences in `wimsa/patterns.py`.
 
 ## Results
 
-Every figure comes from the CI run of `make test` on a clean clone of commit a759dcc. The
+Every figure comes from the CI run of `make test` on a clean clone of commit eba779e. The
 bitcell and macro rows come from `signoff run -j 5 signoff/wimsa.toml`. The bitcell rows are
 simulated on the schematic cell. The macro rows are simulated on the schematic blocks with the
 extracted layout of the drawn column in all 16 columns (parallel fingers merged), and the macro
 bench holds the self-test's gate-level netlist on kit cells. The column rows come from
-`signoff run -j 5 signoff/wimsa_column.toml`, on the extracted layout. Only model_agreement comes
+`signoff run signoff/wimsa_column.toml` (with -j 2 in that run, beside the macro's
+configuration), on the extracted layout. Only model_agreement comes
 from the model.
 
 | Row | Limit | Result | Worst condition | Source |
@@ -49,13 +50,13 @@ from the model.
 | read_snm, mean minus 3 sigma, 40 samples | at least 120 mV | 233.5 mV | sf, 1.4 V, 85 C | schematic |
 | write_margin, mean minus 3 sigma, 40 samples | at least 150 mV | 433.1 mV | fs, 1.4 V, 0 C | schematic |
 | stress_snm_ratio, stress over normal SNM mean | 0.4 to 0.7 | 0.550 (223.4 mV over 406.2 mV) | tt, 1.8 V, 27 C | schematic |
-| clock_to_q, 20 fF on Q | at most 8 ns | 3.92 ns (stress read) | ss, 1.4 V, 0 C | schematic, extracted column |
-| sense_margin, bitline_diff over sa_offset_sigma | at least 6 | 29.8 (297.5 mV over 9.97 mV) | ss, 1.4 V, 0 C | schematic, extracted column (offset: schematic sense amplifier) |
+| clock_to_q, 20 fF on Q | at most 8 ns | 3.91 ns (stress read) | ss, 1.4 V, 0 C | schematic, extracted column |
+| sense_margin, bitline_diff over sa_offset_sigma | at least 6 | 29.7 (295.7 mV over 9.97 mV) | ss, 1.4 V, 0 C | schematic, extracted column (offset: schematic sense amplifier) |
 | function_typical, errors | 0 bits | 0 | tt | schematic, extracted column |
 | function_corners, errors | 0 bits | 0 at every corner | | schematic, extracted column |
 | checkerboard, errors | 0 bits | 0 at every corner, 1.4 V and 1.95 V | | schematic, extracted column |
 | march_c, BIST_FAIL | 0 | 0 in both modes, BIST_DONE at 3.91 us | tt, 1.8 V, both modes | schematic, extracted column, self-test RTL in d_cosim |
-| supply_current | at most 250 uA | 246.5 uA (self-test clocked idle: 5.0 uA) | tt, 1.8 V, 27 C | schematic, extracted column, self-test gate level |
+| supply_current | at most 250 uA | 246.0 uA (self-test clocked idle: 5.0 uA) | tt, 1.8 V, 27 C | schematic, extracted column, self-test gate level |
 | rwl_sequencing (the project's own row) | 0 cycles | 0 at every corner | | schematic, extracted column |
 | hold_leakage (stretch) | at most 1 nA a bit | 33.7 nA, unmet | ff, 1.95 V, 85 C | schematic, extracted column |
 | checkerboard_1v3 (stretch) | 0 bits | 0 | ss, 1.3 V, 0 C | schematic, extracted column |
@@ -70,8 +71,10 @@ from the model.
 The supply current rose from 199 uA to 240 uA when the extracted column replaced the schematic
 columns with their estimated wire loads. With the self-test's gate-level netlist in the macro
 bench, clocked with BIST_GO low, it was 259.0 uA, of which the self-test drew 17.9 uA (11.5 uA
-the clock load of its 25 flip-flops). With the self-test's clock gate it is 246.5 uA, of which
-the self-test draws 5.0 uA (design notes, Supply current with the self-test idle). At SAE the
+the clock load of its 25 flip-flops). With the self-test's clock gate it was 246.5 uA in the CI
+run of a759dcc and is 246.0 uA in that of eba779e, whose macro bench holds its step by the
+truncation error, of which the self-test draws 5.0 uA (design notes, Supply current with the
+self-test idle). At SAE the
 differential is 281 mV to 427 mV in normal reads and 229 mV to 333 mV in stress reads at every
 corner, with the low bitline at 0.98 V or above, and clock_to_q at ss is 3.68 ns in normal reads
 and 3.91 ns in stress reads (`doc/tables/read_timing.rst`, from `make read-timing` at commit
@@ -199,28 +202,35 @@ holds 3.35 GB.
 The kit's device models give every transistor its own body nodes, so the full macro (about
 3,900 devices, and 1,652 more in the self-test's gate-level netlist in the macro bench) is
 a slow circuit. Every macro deck uses the KLU solver. The figures below are wall times of
-single-threaded ngspice runs in the CI run of commit a759dcc, with five runs sharing 8 cores.
+single-threaded ngspice runs in the CI run of commit eba779e, with five runs sharing 8 cores.
 Every macro deck simulates the extracted column in all 16 columns.
 
 | Run | Simulated time | Time | Per 20 ns clock period | Step control |
 |---|---|---|---|---|
-| macro bench, tt, with the self-test's gate-level netlist | 500 ns | 1,855 s | 74.2 s | 50 ps step limit, no bypass |
-| checkerboard, tt, 1.4 V | 1480 ns (64 accesses) | 1,007 s | 13.6 s | 5 ns step limit, device bypass |
-| march, tt, with the self-test in d_cosim | 3950 ns (192 accesses) | 2,458 s (stress mode off) and 2,338 s (on) | 12.4 s | 5 ns step limit, device bypass, xtrtol=7 |
+| macro bench, tt, with the self-test's gate-level netlist | 500 ns | 886 s | 35.4 s | truncation error at trtol=1, 1 ns step limit, no bypass |
+| checkerboard, tt, 1.4 V | 1480 ns (64 accesses) | 909 s | 12.3 s | 5 ns step limit, device bypass |
+| march, tt, with the self-test in d_cosim | 3950 ns (192 accesses) | 2,030 s (stress mode off) and 1,944 s (on) | 10.3 s | 5 ns step limit, device bypass, xtrtol=7 |
 
-The macro bench measures the bitline differential at SAE and clock_to_q, and a coarser step
-misplaced SAE against the falling bitline by up to 0.1 ns, so it runs about five times slower
-than the other decks a period. In a deck with XSPICE devices ngspice lowers trtol from 7 to 1,
-so the march deck sets `xtrtol=7`. Both configurations ran in sequence. The spec group of
-`signoff/wimsa.toml` took 109 minutes of wall time on 8 cores: signoff starts the runs in the
-order of the specification's rows, so the five macro corners (4.4 GB each, at most five runs at
-once) run first, then the checkerboard runs, and the march runs start about 64 minutes in and
-set the group's wall time. The faults check after it took 23 minutes. The whole CI run (`.ci/run`
-on a clean clone of a759dcc, empty HOME) took 137 minutes of wall time and 504 minutes of user
-CPU on this 8-core machine, exit 0, with the verdict SIGNOFF PASS for both configurations.
-A full-macro run holds about 3.4 GB, and 4.4 GB with the self-test's gate-level netlist in the
-macro bench, so `make test` runs at most five simulations at once. On a 2-core machine the same
-run would not finish within CI's 120 minutes, which is listed in `signoff/pending`.
+The macro bench measures the bitline differential at SAE and clock_to_q. A flat 50 ps step
+limit ran it at 74 s a period; its step is now held by the truncation error at trtol=1, which
+took a third of the time points, and clock_to_q at ss went from 3.916 ns in the CI run of
+a759dcc to 3.912 ns in that of eba779e (design notes, CI over its 120 minutes). In a deck with XSPICE devices ngspice lowers trtol from 7 to 1, so the march deck
+sets `xtrtol=7`. The macro and checkerboard benches ramp their inputs over the clock's falling
+edge, so that their PWL corners coincide, and the bitcell bench sweeps its butterflies in 2 mV
+steps. In the CI run of eba779e the spec group of `signoff/wimsa.toml` took 81 minutes of wall
+time on 8 cores: signoff starts the runs in the order of the specification's rows, at most five
+at once, so the 440 bitcell runs took the first 3.7 minutes, the five macro corners (4.4 GB
+each) ran until 21 minutes in, then the checkerboard runs, and the two march runs started 47
+minutes in and set the group's wall time. The faults check after it took 11 minutes. The whole
+CI run (`.ci/run` on a clean clone of eba779e, empty HOME) took 93 minutes of wall time and 370
+minutes of user CPU on this 8-core machine, exit 0, with the verdict SIGNOFF PASS for both
+configurations. In that run the column's configuration ran beside the macro's; one of its
+column-bench runs (1.4 GB) ran beside the five macro-bench corners with 0.7 GB of memory left,
+so the two configurations run one after the other again, which adds the column configuration's
+own time, about 4 minutes in the CI run of a759dcc. A full-macro run holds about 3.4 GB, and
+4.4 GB with the self-test's gate-level netlist in the macro bench, so `make test` runs at most
+five simulations at once. On a 2-core machine the same run would not finish within CI's 120
+minutes, which is listed in `signoff/pending`.
 
 ## Documents
 
