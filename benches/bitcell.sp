@@ -23,21 +23,22 @@ rforce_qb force_qb xcell.qb 1e12
 set wr_singlescale
 set wr_vecnames
 let supply = @vvdd[dc]
+let sweep_step = 2m
 save v(xcell.q) v(xcell.qb) v(bl) v(blb)
 
-* Each butterfly half is a DC sweep of the forced node in 2 mV steps. The SNM
-* reads the curves between points: against 1 mV steps, 20 samples at the rows'
-* conditions (every corner, 0 C and 85 C) moved by at most 0.5 mV in read SNM
-* and 0.02 mV in stress SNM, and the whole bench took 55% of the time.
+* Each butterfly half is a DC sweep of the forced node in steps of sweep_step,
+* 2 mV. The SNM reads the curves between points: against 1 mV steps, 20 samples
+* at the rows' conditions (every corner, 0 C and 85 C) moved by at most 0.5 mV
+* in read SNM and 0.02 mV in stress SNM, and the whole bench took 55% of the time.
 
 * trace the normal read butterfly
 echo "bitcell: read butterfly"
 alter rforce_q resistance = 1e-3
-dc vforce_q 0 $&supply 2m
+dc vforce_q 0 $&supply $&sweep_step
 wrdata butterfly_read_q.dat v(xcell.q) v(xcell.qb)
 alter rforce_q resistance = 1e12
 alter rforce_qb resistance = 1e-3
-dc vforce_qb 0 $&supply 2m
+dc vforce_qb 0 $&supply $&sweep_step
 wrdata butterfly_read_qb.dat v(xcell.q) v(xcell.qb)
 alter rforce_qb resistance = 1e12
 
@@ -45,11 +46,11 @@ alter rforce_qb resistance = 1e12
 echo "bitcell: stress butterfly"
 alter vrwl dc = 0
 alter rforce_q resistance = 1e-3
-dc vforce_q 0 $&supply 2m
+dc vforce_q 0 $&supply $&sweep_step
 wrdata butterfly_stress_q.dat v(xcell.q) v(xcell.qb)
 alter rforce_q resistance = 1e12
 alter rforce_qb resistance = 1e-3
-dc vforce_qb 0 $&supply 2m
+dc vforce_qb 0 $&supply $&sweep_step
 wrdata butterfly_stress_qb.dat v(xcell.q) v(xcell.qb)
 alter rforce_qb resistance = 1e12
 

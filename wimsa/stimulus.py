@@ -26,6 +26,11 @@ def leakage_window(sequence):
     return end - STOP_NS / 2, end
 
 
+def launch_time(cycle):
+    """Start of the clock's falling edge before the given cycle's rising edge, where its inputs ramp."""
+    return rising_edge(cycle) - PERIOD_NS / 2 - EDGE_NS / 2
+
+
 def pin_levels(sequence):
     """Per pin, the level (0 or 1) from each cycle's launch time, which is the falling edge before it.
 
@@ -36,7 +41,7 @@ def pin_levels(sequence):
     levels = {name: [] for name in ["CEN", "WEN", "TM_STRESS", *[f"A{i}" for i in range(4)], *[f"D{i}" for i in range(16)]]}
     previous = {"address": 0, "data": 0}
     for cycle, access in enumerate(sequence):
-        launch = rising_edge(cycle) - PERIOD_NS / 2 - EDGE_NS / 2
+        launch = launch_time(cycle)
         address = access.address if access.op != "idle" else previous["address"]
         data = access.data if access.op == "write" else previous["data"]
         values = {"CEN": int(access.op == "idle"), "WEN": int(access.op != "write"), "TM_STRESS": int(access.stress)}
@@ -46,7 +51,7 @@ def pin_levels(sequence):
             levels[name].append((launch, value))
         previous = {"address": address, "data": data}
     # deselect once the sequence is over
-    launch = rising_edge(len(sequence)) - PERIOD_NS / 2 - EDGE_NS / 2
+    launch = launch_time(len(sequence))
     levels["CEN"].append((launch, 1))
     return levels
 
