@@ -121,7 +121,12 @@ def corner_slack(work, paths, corner, liberty):
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise FlowError(f"OpenSTA stopped with exit code {result.returncode} at the {corner} corner (see {log})")
-    setup, hold = slacks(result.stdout + result.stderr, f"{log}")
+    return worst_slack(result.stdout + result.stderr, f"{log}", corner)
+
+
+def worst_slack(text, source, corner):
+    """The smaller of setup and hold slack in ns, from an OpenSTA log of one corner."""
+    setup, hold = slacks(text, source)
     print(f"bist_flow: {corner} corner, setup slack {setup:.3f} ns, hold slack {hold:.3f} ns", flush=True)
     return min(setup, hold)
 

@@ -36,6 +36,14 @@ def test_slacks_known_answer():
     assert hold == pytest.approx(0.4914)
 
 
+@pytest.mark.parametrize("setup, hold", [("1.2034e-09", "4.914e-10"), ("4.914e-10", "1.2034e-09"),
+                                         ("-3.1e-11", "2.5e-10"), ("2.5e-10", "-3.1e-11")])
+def test_worst_slack_takes_the_smaller_in_either_order(setup, hold):
+    print(f"picking the worst of setup {setup} s and hold {hold} s")
+    text = STA_LOG.replace("setup_slack 1.2034e-09", f"setup_slack {setup}").replace("hold_slack 4.914e-10", f"hold_slack {hold}")
+    assert bist_flow.worst_slack(text, "log", "slow") == pytest.approx(min(float(setup), float(hold)) * 1e9)
+
+
 @pytest.mark.parametrize("text", [
     "",
     STA_LOG.replace("hold_slack 4.914e-10\n", ""),
