@@ -41,8 +41,8 @@ PMOS leakage at 0.15 um
 At ff, 85 C, a 0.15 um pfet of the kit leaks up to 45 nA per um in the sense amplifier's
 state runs, against about 1 nA per um at 0.18 um. Every PMOS of the sense amplifier is
 0.18 um long or longer. The word-line drivers and control still use 0.15 um PMOS devices.
-The macro bench gives 45 nA a bit at ff against the 1 nA of the hold leakage stretch row,
-and the share of each device in it has not been measured yet.
+The macro bench gives 45 nA a bit at ff against the 1 nA of the hold leakage stretch row.
+The share of each block was measured later (see Hold leakage).
 
 SAE fired after the bitline had discharged
 ------------------------------------------
@@ -275,9 +275,10 @@ The best figure, 16.3 nA a bit, is still 16 times the stretch limit, so the row 
 and printed. What is left is spread over many devices: the clock buffer's first stage, the
 eight-stage word-line enable delay chain, the 24 input registers, the ISO and WLEN drivers,
 which set the read timing, and the replica's 48 um SAE driver PMOS, already 0.18 um long.
-Attempt 1 raises the supply current at tt by about 2.5 uA, which was not explained, and
-attempt 3 slows clock_to_q, while the supply current row is not met. Only attempt 2 is kept in
-the design. With it alone the macro bench at ff gives 33.7 nA a bit (`signoff sim` of the macro bench at
+Attempt 1 raises the supply current at tt by about 2.5 uA, which was not explained and would
+take most of the supply row's margin (246.0 uA against 250 uA in the CI run of eba779e), and
+attempt 3 adds 61 ps to clock_to_q at ss. Neither brings the row within reach, since all three
+together leave it 16 times over its limit, so only attempt 2 is kept in the design. With it alone the macro bench at ff gives 33.7 nA a bit (`signoff sim` of the macro bench at
 ss and ff at commit 35ecd11, with the self-test's gate-level netlist; at ss clock_to_q is
 3.92 ns with 0 errors), and the checkerboard at ss, 1.3 V still reads 0 wrong bits.
 Every macro bench run of the attempts had 0 errors and 0 RWL violations at ff, and attempts 1

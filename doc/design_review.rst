@@ -32,7 +32,7 @@ exists.
        writes.
      - serious
      - Rising-edge master-slave registers for A, D, CEN, WEN and TM_STRESS. The word-line enable
-       rises four gate delays after the registers' clock, and gates both predecoders.
+       rises eight gate delays after the registers' clock, and gates both predecoders.
      - macro bench changes every input at the falling edge before its cycle and counts any
        unaddressed WL or RWL above 10% of VDD; checkerboard and march write back to back.
    * - DR3
@@ -49,8 +49,9 @@ exists.
      - fails is derived from a measure of BIST_DONE rising, which voids the run when it is
        missing. BIST_DONE must be low before the start, and BIST_FAIL is read one cycle after
        BIST_DONE.
-     - march bench (row march_c). The self-test's RTL bench with a hang case is not built yet
-       and is listed in signoff/pending.
+     - march bench (row march_c), and the self-test's RTL bench (`benches/bist_rtl`, row
+       bist_bench) with the cases hang_go_held_low and hang_clock_stopped, which must end as a
+       hang.
    * - DR5
      - The CI time rested on an unmeasured cycle time. At 10.6 s a cycle one march run passes
        the 30-minute default limit of a run.
@@ -64,8 +65,7 @@ exists.
      - serious
      - The SAE driver is budgeted inside the replica path, and the model integrates
        C dV/dt = -I(V) over the measured WL-to-SAE time.
-     - model bench, row model_agreement. The model is not built yet and is listed in
-       signoff/pending.
+     - model bench (`wimsa/model_bench.py`), row model_agreement at every corner.
    * - DR7
      - Minimum-size cell devices give a read SNM sigma near 40 mV, which the mismatch rows
        cannot absorb.
@@ -80,17 +80,18 @@ exists.
    * - DR9
      - The supply row was measured without the self-test, which adds about 45 uA when clocked.
      - minor
-     - The macro bench is to hold the self-test's gate-level netlist with BIST_GO low once it is
-       synthesised.
-     - macro bench, row supply_current. Until the synthesis exists, signoff/pending says that the
-       row lacks the self-test.
+     - The macro bench holds the self-test's gate-level netlist on kit cells, clocked with
+       BIST_GO low (`make selftest-gates`).
+     - macro bench, row supply_current.
    * - DR10
      - A BIST_GO edge can meet the self-test's setup and miss the macro's, and a short low pulse
        never resets the self-test.
      - minor
      - The collar's select is registered on the falling edge with the self-test's outputs, and
        BIST_GO must stay low over at least one rising edge.
-     - self-test RTL bench, not built yet, listed in signoff/pending.
+     - self-test RTL bench (`benches/bist_rtl`, row bist_bench): go_low_pulse_no_rising_edge,
+       go_low_pulse_no_edge, go_high_pulse_functional, restart_after_fail, reset_mid_march and
+       the four handover cases; the Icarus reset test (row bist_reset).
    * - DR11
      - Nothing writes the replica cells, so at power-up every active one can store 1 and SAE
        never fires.
@@ -103,8 +104,9 @@ exists.
      - serious
      - The first two read-write elements of the march read twice, (r0, r0, w1) and
        (r1, r1, w0), which adds 32 cycles.
-     - march bench runs the longer march. The RTL bench with a memory that flips after a
-       correct read is not built yet and is listed in signoff/pending.
+     - march bench runs the longer march (row march_c). The self-test's RTL bench holds a
+       memory that flips after a correct read, in the cases read_disturb_0 and read_disturb_1
+       (row bist_bench).
    * - R2
      - A macro that ignores TM_STRESS, or raises RWL in writes, passes every row.
      - serious
@@ -163,8 +165,10 @@ exists.
      - Broken down by block with the standby bench: the periphery's off PMOS of 0.15 um leak
        almost all of it, 3.6 uA through the RWL drivers when REN stays high after a read. Three
        recorded attempts reached 16.3 nA a bit at best (design notes, Hold leakage). The
-       write-driver change is kept; REN gating and longer control PMOS are not, because they
-       cost supply current or read timing while the supply current row is unmet.
+       write-driver change is kept. REN gating (2.5 uA more supply current at tt, where the
+       supply row has 4.0 uA of margin at 246.0 uA) and longer control PMOS (61 ps more
+       clock_to_q at ss) are not kept, because all three attempts together reach only 16.3 nA
+       a bit, 16 times the limit.
      - standby bench (`make standby`), macro bench, stretch row hold_leakage, listed in
        signoff/pending.
    * - R8
