@@ -104,7 +104,7 @@ cq14 q14 0 20f
 cq15 q15 0 20f
 
 .control
-save vdd bist_done bist_fail
+save vdd bist_done bist_fail v(xmacro.sae) v(xmacro.bl15) v(xmacro.blb15)
 
 * Keep the step control of the other macro benches
 * ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, which more
@@ -116,6 +116,11 @@ set xtrtol=7
 * The march takes 192 accesses, and BIST_DONE rises 193 periods after the
 * start edge at 50 ns, so near 3910 ns. The run stops two periods later.
 tran 0.5n 3950n 0 5n
+
+* Write SAE and column 15's bitlines for the post's bitline_diff_min
+set wr_singlescale
+set wr_vecnames
+wrdata march.data v(xmacro.sae) v(xmacro.bl15) v(xmacro.blb15)
 
 * Check the start and the length of the march
 * A measure that fails keeps the value set here, so a hung self-test, a

@@ -26,11 +26,12 @@ def pulse(time, start, stop):
 class Builder:
     """Ideal waveforms of a sequence, with knobs to break one rule at a time."""
 
-    def __init__(self, sequence, q_delay=3.0, difference=0.3):
+    def __init__(self, sequence, q_delay=3.0, difference=0.3, sense_difference=0.12):
         self.sequence = sequence
         self.time = np.arange(0, stimulus.end_time(sequence), STEP_NS)
         self.q_delay = {cycle: q_delay for cycle in range(len(sequence))}
         self.difference = {cycle: difference for cycle in range(len(sequence))}
+        self.sense_difference = {cycle: sense_difference for cycle in range(len(sequence))}
         self.rwl_rise = RWL_RISE
         self.pch_fall = PCH_FALL
         self.stress_rwl = False
@@ -52,6 +53,7 @@ class Builder:
         read_lines = {row: zero.copy() for row in range(patterns.ROWS)}
         precharge, enable, dummy = zero.copy(), zero.copy(), zero.copy()
         high, low = np.full_like(time, VDD), np.full_like(time, VDD)
+        sense_high, sense_low = np.full_like(time, VDD), np.full_like(time, VDD)
         q_bits = {bit: zero.copy() for bit in range(patterns.BITS)}
         held, last_change = 0, 0.0
         for cycle, access in enumerate(self.sequence):
@@ -70,6 +72,9 @@ class Builder:
                 falling = low if not access.data & (1 << 15) else high
                 droop = np.clip((time - edge - WL_RISE) / (SAE_RISE - WL_RISE), 0, 1) * self.difference[cycle]
                 falling[inside] = (VDD - droop)[inside]
+                sense_falling = sense_low if not access.data & (1 << 15) else sense_high
+                sense_droop = droop * self.sense_difference[cycle] / self.difference[cycle]
+                sense_falling[inside] = (VDD - sense_droop)[inside]
                 word = access.data
                 if self.flip and self.flip[0] == cycle:
                     word ^= 1 << self.flip[1]
@@ -83,6 +88,8 @@ class Builder:
         columns["v(xdut.dwl)"] = dummy
         columns["v(xdut.bl15)"] = high
         columns["v(xdut.blb15)"] = low
+        columns[stimulus.SENSE_NODES[0]] = sense_high
+        columns[stimulus.SENSE_NODES[1]] = sense_low
         current = np.full_like(time, -self.supply_ua * 1e-6)
         start, _ = stimulus.leakage_window(self.sequence)
         current[time >= start - 10] = -self.leakage_na * 1e-9
@@ -234,4 +241,123 @@ def test_missing_or_garbled_file_fails(tmp_path, monkeypatch, content):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(SystemExit) as failure:
         macro_checks.main(["macro"])
+    assert failure.value.code not in (0, None)
+
+
+@pytest.mark.parametrize("sense", [(0.1, 0.25), (0.25, 0.1)])
+def test_sense_node_difference_takes_the_smallest_in_mv(sense):
+    sequence = small_sequence()
+    builder = Builder(sequence)
+    builder.sense_difference[2], builder.sense_difference[4] = sense
+    waves = builder.build()
+    assert macro_checks.bitline_difference(waves, sequence, VDD, stimulus.SENSE_NODES) == pytest.approx(100, abs=5)
+    assert macro_checks.bitline_difference(waves, sequence, VDD) == pytest.approx(300, abs=5)
+
+
+def test_macro_figures_hold_the_sense_node_difference(tmp_path, monkeypatch, capsys):
+    waves = Builder(patterns.macro_sequence(), sense_difference=0.08).build()
+    names = macro_checks.names("macro")
+    write_table(tmp_path / "macro.data", names, [waves.columns[name] for name in names])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    macro_checks.main(["macro"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["sense_node_diff"]) == pytest.approx(80, abs=3)
+    assert float(printed["bitline_diff"]) == pytest.approx(300, abs=5)
+
+
+def test_macro_data_without_the_sense_nodes_fails(tmp_path, monkeypatch):
+    waves = Builder(patterns.macro_sequence()).build()
+    names = [name for name in macro_checks.names("macro") if name not in stimulus.SENSE_NODES]
+    write_table(tmp_path / "macro.data", names, [waves.columns[name] for name in names])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(SystemExit) as failure:
+        macro_checks.main(["macro"])
+    assert "xsa_sl" in str(failure.value.code)
+
+
+@pytest.mark.parametrize("cycles", [(16, 50), (50, 16)])
+def test_checkerboard_prints_the_smallest_bitline_difference(tmp_path, monkeypatch, capsys, cycles):
+    sequence = patterns.checkerboard_sequence()
+    builder = Builder(sequence)
+    builder.difference[cycles[0]], builder.difference[cycles[1]] = 0.15, 0.22
+    waves = builder.build()
+    names = macro_checks.names("checkerboard")
+    write_table(tmp_path / "checkerboard.data", names, [waves.columns[name] for name in names])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    macro_checks.main(["checkerboard"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["errors"]) == 0
+    assert float(printed["bitline_diff_min"]) == pytest.approx(150, abs=5)
+
+
+# March deck
+
+MARCH_STEP_NS = 0.1
+
+
+def march_waves(differences, sae_missing=None):
+    """SAE and column 15's bitlines of the March C-, with the given differential (V) at chosen reads."""
+    sequence = patterns.march_sequence()
+    time = np.arange(0, macro_checks.march_edge(len(sequence)) + 20, MARCH_STEP_NS)
+    enable = np.zeros_like(time)
+    high, low = np.full_like(time, VDD), np.full_like(time, VDD)
+    for cycle, access in enumerate(sequence):
+        if access.op != "read" or cycle == sae_missing:
+            continue
+        edge = macro_checks.march_edge(cycle)
+        inside = (time >= edge) & (time < edge + 20)
+        enable += pulse(time, edge + SAE_RISE, edge + 11.5)
+        falling = low if access.data & 1 else high
+        droop = np.clip((time - edge - WL_RISE) / (SAE_RISE - WL_RISE), 0, 1) * differences.get(cycle, 0.3)
+        falling[inside] = (VDD - droop)[inside]
+    return {"time": time * 1e-9, "v(xmacro.sae)": enable, "v(xmacro.bl15)": high, "v(xmacro.blb15)": low}
+
+
+def run_march_post(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    macro_checks.main(["march"])
+
+
+def test_march_sequence_is_march_c_minus():
+    sequence = patterns.march_sequence()
+    assert len(sequence) == 192
+    assert sum(access.op == "read" for access in sequence) == 112
+    assert [(access.op, access.address, access.data) for access in sequence[15:19]] == [
+        ("write", 15, 0), ("read", 0, 0), ("read", 0, 0), ("write", 0, 0xFFFF)]
+    # down (r0, w1) starts at the top address
+    assert [(access.op, access.address, access.data) for access in sequence[112:114]] == [
+        ("read", 15, 0), ("write", 15, 0xFFFF)]
+    assert (sequence[-1].op, sequence[-1].address, sequence[-1].data) == ("read", 15, 0)
+
+
+@pytest.mark.parametrize("cycles", [(16, 176), (176, 16)])
+def test_march_prints_the_smallest_bitline_difference(tmp_path, monkeypatch, capsys, cycles):
+    columns = march_waves({cycles[0]: 0.12, cycles[1]: 0.2})
+    names = macro_checks.names("march")
+    write_table(tmp_path / "march.data", names, [columns[name] for name in names])
+    run_march_post(tmp_path, monkeypatch)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["bitline_diff_min"]
+    assert float(printed["bitline_diff_min"]) == pytest.approx(120, abs=5)
+
+
+def test_march_without_sae_in_a_read_fails(tmp_path, monkeypatch):
+    columns = march_waves({}, sae_missing=191)
+    names = macro_checks.names("march")
+    write_table(tmp_path / "march.data", names, [columns[name] for name in names])
+    with pytest.raises(SystemExit) as failure:
+        run_march_post(tmp_path, monkeypatch)
+    assert "cycle 191" in str(failure.value.code)
+
+
+@pytest.mark.parametrize("content", [None, "", "time v(xmacro.sae)\n0 0\n", "garbled\n"])
+def test_march_missing_or_garbled_file_fails(tmp_path, monkeypatch, content):
+    if content is not None:
+        (tmp_path / "march.data").write_text(content)
+    with pytest.raises(SystemExit) as failure:
+        run_march_post(tmp_path, monkeypatch)
     assert failure.value.code not in (0, None)

@@ -14,11 +14,23 @@ BITS = patterns.BITS
 CELLS = ROWS * BITS
 SAMPLE_BEFORE_EDGE_NS = 1.0  # Q is read this long before the next rising edge
 LOW, HIGH = 0.1, 0.9  # share of VDD that counts as a rail
+BITLINES = ("v(xdut.bl15)", "v(xdut.blb15)")
+
+# March deck
+# Its clock rises at 10 ns and every period after. The self-test sees BIST_GO at the edge at
+# 50 ns and launches its first access on the falling edge after it, so the macro registers the
+# first access at 70 ns.
+MARCH_FIRST_EDGE_NS = 70.0
+MARCH_SAVED = ["v(xmacro.sae)", "v(xmacro.bl15)", "v(xmacro.blb15)"]
+
+
+def march_edge(cycle):
+    return MARCH_FIRST_EDGE_NS + cycle * stimulus.PERIOD_NS
 
 
 def names(bench="checkerboard"):
     """The columns of a bench's data file: time, then the vectors that the deck writes."""
-    return ["time", *stimulus.saved(bench)]
+    return ["time", *(MARCH_SAVED if bench == "march" else stimulus.saved(bench))]
 
 
 class Waves:
@@ -156,16 +168,16 @@ def clock_to_q(waves, sequence, vdd):
     return worst
 
 
-def bitline_difference(waves, sequence, vdd):
-    """Smallest differential of the last column at SAE rising, over every read, in mV."""
+def bitline_difference(waves, sequence, vdd, nodes=BITLINES, enable="v(xdut.sae)", edge=stimulus.rising_edge):
+    """Smallest differential between two nodes of the last column at SAE rising, over every read, in mV."""
     smallest = None
     for cycle, access in enumerate(sequence):
         if access.op != "read":
             continue
-        fired = waves.crossing("v(xdut.sae)", vdd / 2, stimulus.rising_edge(cycle), stimulus.rising_edge(cycle + 1), rising=True)
+        fired = waves.crossing(enable, vdd / 2, edge(cycle), edge(cycle + 1), rising=True)
         if fired is None:
             raise DataError(f"SAE does not rise in the read of cycle {cycle}")
-        difference = abs(waves.at("v(xdut.bl15)", fired) - waves.at("v(xdut.blb15)", fired)) * 1e3
+        difference = abs(waves.at(nodes[0], fired) - waves.at(nodes[1], fired)) * 1e3
         smallest = difference if smallest is None else min(smallest, difference)
     if smallest is None:
         raise DataError("the sequence has no read")
@@ -183,16 +195,24 @@ def average_current(waves, start, stop, sources=("i(vdd)",)):
 
 
 def figures(bench, waves, vdd):
+    if bench == "march":
+        sequence = patterns.march_sequence()
+        bitlines = (MARCH_SAVED[1], MARCH_SAVED[2])
+        return {"bitline_diff_min": bitline_difference(waves, sequence, vdd, bitlines, MARCH_SAVED[0], march_edge)}
+
     sequence = {"macro": patterns.macro_sequence, "checkerboard": patterns.checkerboard_sequence}[bench]()
     violations = sequencing_violations(waves, sequence, vdd)
     for cycle, found in violations:
         print(f"cycle {cycle}: {'; '.join(found)}", file=sys.stderr)
     bits = wrong_bits(waves, sequence, vdd)
     values = {"errors": bits + len(violations), "rwl_violations": read_line_violations(violations)}
+    if bench == "checkerboard":
+        values["bitline_diff_min"] = bitline_difference(waves, sequence, vdd)
     if bench == "macro":
         first, last = patterns.SUPPLY_WINDOW
         values["clock_to_q"] = clock_to_q(waves, sequence, vdd)
         values["bitline_diff"] = bitline_difference(waves, sequence, vdd)
+        values["sense_node_diff"] = bitline_difference(waves, sequence, vdd, stimulus.SENSE_NODES)
         # Count the self-test in idd, and leave it out of the macro's own standby current
         supplies = ("i(vdd)", "i(vbist)")
         values["idd"] = average_current(waves, stimulus.rising_edge(first), stimulus.rising_edge(last), supplies) * 1e6
@@ -205,8 +225,8 @@ def figures(bench, waves, vdd):
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("macro", "checkerboard"):
-        raise SystemExit("usage: python3 -m wimsa.macro_checks macro|checkerboard")
+    if len(arguments) != 1 or arguments[0] not in ("macro", "checkerboard", "march"):
+        raise SystemExit("usage: python3 -m wimsa.macro_checks macro|checkerboard|march")
     bench = arguments[0]
     folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:

@@ -58,3 +58,22 @@ def checkerboard_sequence():
         sequence += [write(row, word(row, inverse)) for row in range(ROWS)]
         sequence += [read(row, word(row, inverse)) for row in range(ROWS)]
     return sequence
+
+
+def march_sequence():
+    """The self-test's March C-: {w0; up (r0, r0, w1); up (r1, r1, w0); down (r0, w1); down (r1, w0); r0}."""
+    elements = [
+        (False, ["w0"]),
+        (False, ["r0", "r0", "w1"]),
+        (False, ["r1", "r1", "w0"]),
+        (True, ["r0", "w1"]),
+        (True, ["r1", "w0"]),
+        (False, ["r0"]),
+    ]
+    sequence = []
+    for descending, operations in elements:
+        for address in (reversed(range(ROWS)) if descending else range(ROWS)):
+            for operation in operations:
+                data = MASK * int(operation[1])
+                sequence.append(write(address, data) if operation[0] == "w" else read(address, data))
+    return sequence

@@ -130,9 +130,13 @@ SAVED = (["v(clk)", "v(xdut.pch_b)", "v(xdut.sae)", "v(xdut.dwl)", "v(xdut.bl15)
          + [f"v(q{i})" for i in range(16)] + [f"v(xdut.wl{i})" for i in range(16)] + [f"v(xdut.rwl{i})" for i in range(16)])
 
 
+# Latch nodes of column 15's sense amplifier, as named in the extracted column
+SENSE_NODES = ["v(xdut.xcol15.xsa_sl)", "v(xdut.xcol15.xsa_slb)"]
+
+
 def saved(bench):
-    """The vectors that a bench writes: the macro bench adds the self-test's supply current."""
-    return SAVED + ["i(vbist)"] if bench == "macro" else SAVED
+    """The vectors that a bench writes: the macro bench adds the self-test's supply current and the latch nodes."""
+    return SAVED + ["i(vbist)"] + SENSE_NODES if bench == "macro" else SAVED
 
 
 def deck(title, sequence, data_file, timed, with_selftest=False):
