@@ -164,8 +164,10 @@ VTM tm_src 0 {tm_stress*vdd}
 XBTM tm_src 0 0 vio vio tm_stress sky130_fd_sc_hd__buf_2
 
 * SAE is timed against a bitline that falls by volts a nanosecond: a 50 ps step limit (with a
-* 5 ns limit a mismatch sample at ss read two wrong bits that it reads right at 50 ps)
-.options klu
+* 5 ns limit a mismatch sample at ss read two wrong bits that it reads right at 50 ps), and
+* trtol=1, since the default trtol put SAE up to 63 ps late at ff (design notes, Step control
+* of the benches that read bits)
+.options klu trtol=1
 .save v(q) v(sae) v(bl) v(blb)
 .tran 0.5n 265n 0 50p
 

@@ -2,8 +2,7 @@ Wimsa March C- self-test on the transistor macro
 
 .include ../spice/wimsa_macro.spice
 
-* Skip the evaluation of devices whose bias has not moved
-.options klu bypass=1
+.options klu
 
 * Defaults for a run by hand
 .param vdd=1.8
@@ -106,16 +105,17 @@ cq15 q15 0 20f
 .control
 save vdd bist_done bist_fail v(xmacro.sae) v(xmacro.bl15) v(xmacro.blb15)
 
-* Keep the step control of the other macro benches
-* ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, which more
-* than doubled the time points near every clock edge. Restore it, and lift the
-* step limit from TSTEP to 5 ns for the quiet parts of each half cycle.
-set xtrtol=7
+* Hold the step by the truncation error at trtol=1, as in the macro bench
+* With xtrtol=7, device bypass and a 5 ns limit the step misplaced SAE and the
+* bitline differential. xtrtol=1 with a 1 ns limit and no bypass stayed within
+* 5 ps and 3 mV of a 50 ps reference at ss (design notes, Step control of the
+* benches that read bits).
+set xtrtol=1
 
 * Run the march
 * The march takes 192 accesses, and BIST_DONE rises 193 periods after the
 * start edge at 50 ns, so near 3910 ns. The run stops two periods later.
-tran 0.5n 3950n 0 5n
+tran 0.5n 3950n 0 1n
 
 * Write SAE and column 15's bitlines for the post's bitline_diff_min
 set wr_singlescale

@@ -42,7 +42,8 @@ At ff, 85 C, a 0.15 um pfet of the kit leaks up to 45 nA per um in the sense amp
 state runs, against about 1 nA per um at 0.18 um. Every PMOS of the sense amplifier is
 0.18 um long or longer. The word-line drivers and control still use 0.15 um PMOS devices.
 The macro bench gives 45 nA a bit at ff against the 1 nA of the hold leakage stretch row,
-and the share of each device in it has not been measured yet.
+and the share of each device in it has not been measured yet. The section Hold leakage
+later breaks this current down by block.
 
 SAE fired after the bitline had discharged
 ------------------------------------------
@@ -79,7 +80,9 @@ points over the 0.35 ns read window, and the bitline and SAE edges were misplace
 picoseconds. At fs one read showed a differential of 9 mV with those settings and 259 mV with
 a 50 ps step limit and no bypass. The macro bench, which measures clock_to_q and bitline_diff,
 now runs with a 50 ps step limit and no bypass. The checkerboard and march benches only read
-bits and keep the cheaper settings.
+bits and keep the cheaper settings. Both statements were superseded: the macro bench's step
+control is described in CI over its 120 minutes, and that of the checkerboard and march
+benches in Step control of the benches that read bits.
 
 SAE early at fs and late at sf
 ------------------------------
@@ -100,7 +103,8 @@ ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE device. In the
 adc_bridges alone gave 3903 time points over the first 450 ns at tt, against 2208 for the same
 accesses driven by PWL sources. `set xtrtol=7` in the deck's control section restores the
 default, and the march deck now takes about 23 points around each clock edge, like the
-checkerboard deck.
+checkerboard deck. The march deck's step control was changed again (see Step control of the
+benches that read bits).
 
 Sense amplifier output path
 ---------------------------
@@ -162,12 +166,15 @@ The column bench loads its word lines with the other 15 columns' wire to ground,
 had no WL lead while the replica now had one, and SAE came early in normal reads. The bench's
 5 ns step limit added to it: one failing sample read right, at 51 mV, when rerun with a 50 ps
 limit. The bench's row loads now carry the same 1.2 fF a column between WL and RWL, and it runs
-with the macro bench's 50 ps limit: 284 mV at ss and 218 mV at fs without mismatch.
+with the macro bench's 50 ps limit: 284 mV at ss and 218 mV at fs without mismatch. The macro
+bench itself left the 50 ps limit later (see CI over its 120 minutes), and the column bench kept
+it.
 
 SAE to Q is 1.08 ns at ss on the extracted column against 0.585 ns on the schematic: the latch
 nodes SL and SLB extract at 4.25 fF to each other and 3.26 fF and 2.76 fF to ground, which
 the schematic did not carry. This is not mended, and with CLK to WL at about 2.4 ns clock_to_q
-is about 4.2 ns at ss against the aim of 3 ns (the specification allows 8 ns).
+is about 4.2 ns at ss against the aim of 3 ns (the specification allows 8 ns). The macro bench
+later measured 3.91 ns at ss (see Macro bench step control with the extracted column).
 
 Macro bench step control with the extracted column
 ---------------------------------------------------
@@ -190,7 +197,8 @@ A coarser limit moves the word line's edge by up to 0.25 ns and clock_to_q by up
 and the differential at SAE with it, and device bypass alone saves 15% of the time but moved
 leakage_per_bit from 0.353 nA to 0.320 nA (10%). The macro bench stayed at 50 ps without
 bypass, until the step was handed to the truncation error (see CI over its 120 minutes). The
-checkerboard and march decks only read bits, and keep their 5 ns limit with bypass.
+checkerboard and march decks only read bits, and keep their 5 ns limit with bypass. This no
+longer holds (see Step control of the benches that read bits).
 
 Crossings
 ---------
@@ -410,3 +418,92 @@ Not kept:
   sixth run beside them (a checkerboard run, 3.35 GB) would need 25.3 GB of the machine's
   24.1 GB. The faults check hands the planted faults the run's cores divided by their number,
   so it stays at one core a fault.
+
+Step control of the benches that read bits
+------------------------------------------
+
+The checkerboard deck ran with device bypass, ngspice's default trtol and a 5 ns step limit, and
+the march deck with bypass, xtrtol=7 and a 5 ns limit. Each bench that reads bits was compared
+with a fine reference of its own deck: KLU, a 50 ps step limit, no device bypass and trtol=1
+(xtrtol=1 in the march deck, which holds XSPICE devices). In every compared read of column 15
+the comparison takes the time at which SAE rises through VDD/2 after the clock's edge, the
+differential BL15 minus BLB15 at that time, and the bits on Q 1 ns before the next edge. A
+setting is kept when SAE stays within 20 ps and the differential within 10 mV of the reference
+in every compared read.
+
+The runs are scratch copies of the decks of commit da695a3 with only the named step control and
+stop time (schematic blocks with the merged extracted column), run by `signoff sim` (the references by ngspice on signoff's own run deck) at ss,
+1.4 V, 0 C and ff, 1.95 V, 85 C. A whole checkerboard reference was stopped by the bench's
+60-minute time-out, so the references were cut: the checkerboard's at 585 ns, which holds its 16
+writes and its first 8 reads (rows 0 to 7, column 15 reading 1 and 0 in turn), and the march's at
+615 ns, which holds w0 over 16 words and the first 8 reads of up (r0, r0, w1) (words 0 to 3, each
+read twice). Only those reads are compared, also where the candidate ran longer. The machine
+was shared with other simulations on all 8 cores, so the CPU seconds (ngspice's analysis time)
+are about 0.2 s a time point and compare only with each other.
+
+=============  ===============================  ======  =======  ============  ============  =====  ========  ======
+Deck           Step control                     Corner  Stop     SAE against   Differential  Wrong  Time      CPU
+                                                        (ns)     reference     against       bits   points    (s)
+                                                                 (ps)          reference
+                                                                               (mV)
+=============  ===============================  ======  =======  ============  ============  =====  ========  ======
+checkerboard   reference                        ss      585      0             0             0      12,889    2,249
+checkerboard   bypass, default trtol, 5 ns      ss      585      +161 to +251  -54.5 to      0      2,098     463
+                                                                               +40.4
+checkerboard   trtol=1, 1 ns, no bypass         ss      1480     -2.5 to +6.7  -2.9 to +3.6  0      13,996    3,012
+checkerboard   bypass, default trtol, 5 ns,     ss      745      +9.5 to       -24.3 to      0      5,363     842
+               corners every 100 ps                              +16.9         +10.3
+checkerboard   no bypass, default trtol, 5 ns,  ss      585      +9.5 to       -23.1 to      0      3,517     648
+               corners every 100 ps                              +17.4         +11.1
+checkerboard   reference                        ff      585      0             0             0      14,422    2,459
+checkerboard   trtol=1, 1 ns, no bypass         ff      585      -2.1 to +0.6  -0.3 to +0.7  0      5,010     1,152
+checkerboard   bypass, default trtol, 5 ns,     ff      745      +13.0 to      -16.7 to      0      5,533     891
+               corners every 100 ps                              +14.7         +11.4
+checkerboard   no bypass, default trtol, 5 ns,  ff      585      +13.0 to      -17.9 to      0      3,600     622
+               corners every 100 ps                              +14.6         +11.1
+march          reference                        ss      615      0             0             0      13,748    2,349
+march          bypass, xtrtol=7, 5 ns           ss      615      +69 to +252   -104.8 to     (a)    2,416     486
+                                                                               +41.2
+march          xtrtol=1, 1 ns, no bypass        ss      1360     -4.2 to +2.6  -0.7 to +3.0  (a)    13,185    2,995
+=============  ===============================  ======  =======  ============  ============  =====  ========  ======
+
+Time points and CPU are those of the whole run, to its stop time. Up to 585 ns the checkerboard
+with trtol=1 took 5,210 time points at ss, and with the corners 3,515 at ss and 3,599 at ff; up
+to 615 ns the march with xtrtol=1 took 5,538. The corners ("corners every 100 ps") are those of
+a bench-only PWL source into a 1 kOhm resistor, one every 100 ps from 0.1 ns before each read's
+clock edge to 4 ns after it, so that ngspice restarts its step small there. With device bypass
+they moved SAE by up to 17 ps and the differential by up to 24 mV at ss, and without bypass the
+differential still moved by up to 23 mV at ss and 18 mV at ff, so the corners failed the bar at
+ngspice's default trtol. Corners with trtol=1, or a finer spacing, were not tried.
+
+(a) The march runs other than the reference did not write Q. The march was compared at ss
+only: its reference at ff was stopped to free a core for the checkerboard's, and not run again.
+The old settings were not run at ff.
+
+The column bench (`benches/column.sp`) and the model bench's column read
+(`benches/model/column_read.sp`) run KLU with a 50 ps limit and no bypass, but at ngspice's
+default trtol, so they differ from the reference in trtol alone. The column bench at ss moved
+when run with trtol=1 (the reference): in its four reads SAE came 18 ps to 28 ps later and the
+differential 3 mV to 16 mV larger with its own setting (244 s and 5,480 time points against 321 s
+and 5,849). At ff SAE came 28 ps to 63 ps later and the differential moved by -42 mV to +35 mV
+(237 s and 5,538 time points against 280 s and 6,411). Every run read 0 wrong bits, and the
+column bench's bitline_diff was 272.5 mV at ss and 343.2 mV at ff with trtol=1, against
+288.6 mV and 308.1 mV with its own setting. The model's column read, which has the column
+bench's setting, was not run with trtol=1.
+
+The old settings of both decks misplaced SAE by up to a quarter of a nanosecond at ss and moved
+the differential by up to 105 mV, although every read was right. The checkerboard deck now takes
+the macro bench's step control (trtol=1, a 1 ns limit, no bypass), which met the bar at ss and
+ff, and the march deck the same with xtrtol=1, which met it at ss. The column bench now runs
+with trtol=1 beside its 50 ps limit, which is the reference itself.
+
+Up to 585 ns at ss the checkerboard with trtol=1 took 2.5 times the time points of its old
+setting (5,210 against 2,098) and about 2.4 times its CPU, and up to 615 ns the march with
+xtrtol=1 took 2.3 times the time points (5,538 against 2,416) and about 2.6 times the CPU. These
+ratios were applied to the CI run of eba779e on the slower host (93 minutes of wall time and 370
+of CPU), in which each of the 11 checkerboard runs took about 909 s and the two march runs
+2,030 s and 1,944 s. The checkerboard runs then add about 230 minutes of CPU and the march runs
+about 105, about 710 minutes in all. At five runs at once that adds about 68 minutes of wall
+time, so a clean-clone CI would take about 160 minutes against its limit of 120, and a march
+run about 88 minutes against the bench's time-out of 90. This is an estimate from the ratios
+above, and no CI run was made with the new settings.

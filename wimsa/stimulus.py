@@ -118,13 +118,12 @@ def selftest():
 # (trtol=1), with a 1 ns limit, and no device bypass: at ss this took about a third of the time
 # points of a flat 50 ps limit, and clock_to_q, bitline_diff, idd and leakage_per_bit stayed
 # within 15 ps, 1.4 mV, 0.1 uA and 0.7% of it; a 5 ns limit moved leakage_per_bit by 3% (design
-# notes, CI over its 120 minutes). The checkerboard bench only reads bits, so it keeps the cheap
-# settings.
-STEP_CONTROL = {
-    True: ".options klu trtol=1",
-    False: "* KLU with device bypass, and a 5 ns step limit in place of TSTEP between the clock edges\n.options klu bypass=1",
-}
-STEP_LIMIT = {True: "1n", False: "5n"}
+# notes, CI over its 120 minutes). The checkerboard bench takes the same step control: with device
+# bypass, the default trtol and a 5 ns limit its SAE came up to 0.25 ns late at ss, and with trtol=1
+# it stays within 7 ps and 4 mV of a 50 ps reference at ss and ff (design notes, Step control of
+# the benches that read bits).
+STEP_CONTROL = ".options klu trtol=1"
+STEP_LIMIT = "1n"
 
 SAVED = (["v(clk)", "v(xdut.pch_b)", "v(xdut.sae)", "v(xdut.dwl)", "v(xdut.bl15)", "v(xdut.blb15)", "i(vdd)"]
          + [f"v(q{i})" for i in range(16)] + [f"v(xdut.wl{i})" for i in range(16)] + [f"v(xdut.rwl{i})" for i in range(16)])
@@ -139,7 +138,7 @@ def saved(bench):
     return SAVED + ["i(vbist)"] + SENSE_NODES if bench == "macro" else SAVED
 
 
-def deck(title, sequence, data_file, timed, with_selftest=False):
+def deck(title, sequence, data_file, with_selftest=False):
     end = end_time(sequence)
     inputs = "cen wen a0 a1 a2 a3 " + " ".join(f"d{i}" for i in range(16))
     include = ".include ../spice/wimsa_macro.spice"
@@ -164,9 +163,9 @@ XDUT clk {inputs} {" ".join(f"q{i}" for i in range(16))} tm_stress vdd 0 wimsa_m
         parts.append(selftest() + "\n")
     parts.append(f"""{drivers(sequence, SELFTEST_LEAD_CYCLES if with_selftest else 0)}
 
-{STEP_CONTROL[timed]}
+{STEP_CONTROL}
 .save {vectors}
-.tran 0.5n {end:g}n 0 {STEP_LIMIT[timed]}
+.tran 0.5n {end:g}n 0 {STEP_LIMIT}
 
 .control
 run
@@ -180,11 +179,11 @@ wrdata {data_file} {vectors}
 
 def main(folder):
     folder = Path(folder)
-    for name, title, sequence, timed in (("macro", "Wimsa macro bench", patterns.macro_sequence(), True),
-                                         ("checkerboard", "Wimsa checkerboard bench", patterns.checkerboard_sequence(), False)):
+    for name, title, sequence in (("macro", "Wimsa macro bench", patterns.macro_sequence()),
+                                  ("checkerboard", "Wimsa checkerboard bench", patterns.checkerboard_sequence())):
         path = folder / f"{name}.sp"
         print(f"writing {path}")
-        path.write_text(deck(title, sequence, f"{name}.data", timed, with_selftest=(name == "macro")))
+        path.write_text(deck(title, sequence, f"{name}.data", with_selftest=(name == "macro")))
 
 
 if __name__ == "__main__":

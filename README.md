@@ -214,8 +214,11 @@ Every macro deck simulates the extracted column in all 16 columns.
 The macro bench measures the bitline differential at SAE and clock_to_q. A flat 50 ps step
 limit ran it at 74 s a period; its step is now held by the truncation error at trtol=1, which
 took a third of the time points, and clock_to_q at ss went from 3.916 ns in the CI run of
-a759dcc to 3.912 ns in that of eba779e (design notes, CI over its 120 minutes). In a deck with XSPICE devices ngspice lowers trtol from 7 to 1, so the march deck
-sets `xtrtol=7`. The macro and checkerboard benches ramp their inputs over the clock's falling
+a759dcc to 3.912 ns in that of eba779e (design notes, CI over its 120 minutes). The checkerboard, march and column decks now also run at trtol=1 (`xtrtol=1` in the march
+deck, which holds XSPICE devices), with a 1 ns limit and no bypass in the macro decks, because
+their old step misplaced SAE by up to 0.25 ns at ss. The times in the table above are from
+before that change, which is estimated to take a clean-clone CI to about 160 minutes (design
+notes, Step control of the benches that read bits). The macro and checkerboard benches ramp their inputs over the clock's falling
 edge, so that their PWL corners coincide, and the bitcell bench sweeps its butterflies in 2 mV
 steps. In the CI run of eba779e the spec group of `signoff/wimsa.toml` took 81 minutes of wall
 time on 8 cores: signoff starts the runs in the order of the specification's rows, at most five
