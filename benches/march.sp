@@ -104,18 +104,27 @@ cq14 q14 0 20f
 cq15 q15 0 20f
 
 .control
-save vdd bist_done bist_fail
+save vdd bist_done bist_fail v(xmacro.sae) v(xmacro.bl15) v(xmacro.blb15)
 
-* Keep the step control of the other macro benches
+* Keep the cheap step control
 * ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, which more
 * than doubled the time points near every clock edge. Restore it, and lift the
-* step limit from TSTEP to 5 ns for the quiet parts of each half cycle.
+* step limit from TSTEP to 5 ns for the quiet parts of each half cycle. This step
+* put SAE up to 0.25 ns late at ss against a 50 ps reference; xtrtol=1 with a 1 ns
+* limit and no bypass stays within 5 ps and 3 mV of it but costs about 2.6 times the
+* CPU, which CI does not fit yet (design notes, Step control of the benches that
+* read bits; signoff/pending).
 set xtrtol=7
 
 * Run the march
 * The march takes 192 accesses, and BIST_DONE rises 193 periods after the
 * start edge at 50 ns, so near 3910 ns. The run stops two periods later.
 tran 0.5n 3950n 0 5n
+
+* Write SAE and column 15's bitlines for the post's bitline_diff_min
+set wr_singlescale
+set wr_vecnames
+wrdata march.data v(xmacro.sae) v(xmacro.bl15) v(xmacro.blb15)
 
 * Check the start and the length of the march
 * A measure that fails keeps the value set here, so a hung self-test, a

@@ -118,8 +118,10 @@ def selftest():
 # (trtol=1), with a 1 ns limit, and no device bypass: at ss this took about a third of the time
 # points of a flat 50 ps limit, and clock_to_q, bitline_diff, idd and leakage_per_bit stayed
 # within 15 ps, 1.4 mV, 0.1 uA and 0.7% of it; a 5 ns limit moved leakage_per_bit by 3% (design
-# notes, CI over its 120 minutes). The checkerboard bench only reads bits, so it keeps the cheap
-# settings.
+# notes, CI over its 120 minutes). The checkerboard bench keeps device bypass, the default trtol
+# and a 5 ns limit, which put SAE up to 0.25 ns late at ss. The macro bench's setting stays within
+# 7 ps and 4 mV of a 50 ps reference at ss and ff but costs about 2.4 times the CPU, which CI does
+# not fit yet (design notes, Step control of the benches that read bits; signoff/pending).
 STEP_CONTROL = {
     True: ".options klu trtol=1",
     False: "* KLU with device bypass, and a 5 ns step limit in place of TSTEP between the clock edges\n.options klu bypass=1",
@@ -130,9 +132,13 @@ SAVED = (["v(clk)", "v(xdut.pch_b)", "v(xdut.sae)", "v(xdut.dwl)", "v(xdut.bl15)
          + [f"v(q{i})" for i in range(16)] + [f"v(xdut.wl{i})" for i in range(16)] + [f"v(xdut.rwl{i})" for i in range(16)])
 
 
+# Latch nodes of column 15's sense amplifier, as named in the extracted column
+SENSE_NODES = ["v(xdut.xcol15.xsa_sl)", "v(xdut.xcol15.xsa_slb)"]
+
+
 def saved(bench):
-    """The vectors that a bench writes: the macro bench adds the self-test's supply current."""
-    return SAVED + ["i(vbist)"] if bench == "macro" else SAVED
+    """The vectors that a bench writes: the macro bench adds the self-test's supply current and the latch nodes."""
+    return SAVED + ["i(vbist)"] + SENSE_NODES if bench == "macro" else SAVED
 
 
 def deck(title, sequence, data_file, timed, with_selftest=False):
