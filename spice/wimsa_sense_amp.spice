@@ -21,9 +21,9 @@ XMP2 SLB SL VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.30 ad=0.29 as=0.29 pd=2.58
 XMTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Latch node inverters, trip point below VDD/2 so that neither stack opens before the latch splits
-* (0.57 V at ss, 0.65 V at fs 1.4 V 85 C, PMOS and NMOS of equal width). Twice the old width
-* to drive the wider stack gates. Their input load follows the stored Q once the latch nodes
-* sit well below VDD, which the offset bench covers by searching from both states of Q.
+* (0.57 V at ss, 0.65 V at fs 1.4 V 85 C, PMOS and NMOS of equal width). They drive the gates
+* of the set stacks (2.0 um on QI, 3.0 um on QIB). Their input load follows the stored Q once the
+* latch nodes sit well below VDD, which the offset bench covers by searching from both states of Q.
 XMIN1 NSL SL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIP1 NSL SL VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIN2 NSLB SLB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
