@@ -120,6 +120,73 @@ previous decision, because the losing latch node recharges only through its isol
 bench now leaves the macro's own SAE-low time (9.28 ns at ss) between reads, and the two
 previous states of Q then differ by 0.23 mV on average.
 
+Offset bench on the read path
+-----------------------------
+
+The offset bench (`benches/sense_amp.sp`) reads row 0 of the extracted column at 50 MHz with
+the schematic control, row decoder and replica, so that the sense amplifier under test (a
+schematic `wimsa_sense_amp`) sees the macro's own read. Its inputs come from these blocks:
+
+==================  ==============================================================================
+Node                Source in the bench
+==================  ==============================================================================
+SAE                 The replica's SAE driver, loaded by 15 more sense amplifiers and 20 fF of wire
+ISO                 The control block's SAE OR WE gate
+PCH_B               The control block, on the extracted column's precharge
+WL0, RWL0           The row decoder, loaded by the other 15 columns' gates and wire
+BL                  Discharged by row 0's cell through the extracted column's bitline
+BLB                 Set to VDD less the searched drop while the precharge is off, then floating
+==================  ==============================================================================
+
+The extracted column's own sense amplifier is held off (SAE low, ISO high), because its input
+pair is merged into one instance of four fingers a side, which would share one mismatch draw.
+The first read leaves BLB at the precharge level and gives the swing of BL at SAE. Each state of
+Q then gets seven reads that bisect the drop from 0 to 1.25 times that swing. Every read leaves
+Q as the previous state of the next one, which is read for that state's search, so the reads
+follow each other at the clock's own SAE-low time. Once a state's search is done, a read at
+either end of the range sets Q for the other. A read's decision is Q just before the next clock
+edge, after SAE has fallen. The offset is BL - BLB at SAE's half-VDD crossing, midway between
+the highest read that decided 0 and the lowest that decided 1. `wimsa.sense_offset` prints the
+state of larger magnitude with its sign, and fails when a state has no read on either side of
+the decision, when Q sat between the rails before or after a read, or when the bracket is wider
+than 0.5% of VDD.
+
+With the bitlines falling, the latch nodes lag BL behind the isolation devices, so the latch
+flips with BL still tens of millivolts below BLB at SAE, and the offset has a mean well below
+zero. That lag takes its own share of every read's differential in the macro. Every block of
+the bench carries its own mismatch, so the slope of BL and the time of SAE move from sample to
+sample, and the lag moves with them. The offset's spread therefore holds the lag's spread
+beside the latch's own mismatch.
+
+The sense amplifier's offset at ss, 1.4 V, 0 C, schematic sense amplifier:
+
+==============================================  =======  ==========  ==========  ==========================
+Bench                                           Samples  Mean        Sigma       Run
+==============================================  =======  ==========  ==========  ==========================
+PWL SAE and ISO, bitlines settled before SAE    40       not kept    9.97 mV     CI run of eba779e
+Read path of the blocks, extracted column       28       -80.4 mV    33.1 mV     see below
+==============================================  =======  ==========  ==========  ==========================
+
+The second row is `signoff sim signoff/wimsa.toml sense_amp --corner ss --samples 40 -j 2` on
+commit 701e782, stopped after 28 of its 40 samples for lack of time. Every one of the 28 bracketed
+the decision from both states of Q. The two states' offsets agreed within 0.25 mV in 21
+samples and differed by 1.0 mV to 12.3 mV in the other 7. In those samples the first read's
+swing at SAE had a mean of 276.6 mV and a sigma of 55.8 mV, and the offset followed it: a straight-line fit gives -0.51 mV of offset per mV of swing (correlation
+-0.86), and the offsets lie about that line with a sigma of 17.4 mV. The rest of the change from
+the PWL bench was not split into its parts (the isolation devices' mismatch, which sets the lag
+at a given slope, the lower common mode, and BL's further fall while the latch decides). With
+the 295.7 mV at SAE of the macro bench (CI run of eba779e), the goal sense_margin becomes 8.9,
+against at least 6. At ss, 1.2 V two samples gave -111.1 mV and -85.2 mV, each bracketed by its
+search (`--at vdd=1.2`, commit 701e782).
+
+One sample takes about 180 s to 200 s of CPU at ss on this 8-core machine with other runs
+beside it. Each read is a whole 20 ns cycle of the control, decoder, replica and 16 sense
+amplifiers (about 7 s of CPU), a sample needs 15 to 18 reads after the supply ramp and the write,
+and loading the netlist takes 15 s to 20 s. In runs without mismatch
+at ss, a 2 ns step limit in place of 0.1 ns saved 15% of the analysis time, but gave a swing
+48 mV larger, and two reads at the same drop differed by 25 mV at SAE against 0.04 mV with the
+0.1 ns limit, so the bench keeps 0.1 ns.
+
 Drawn column
 ------------
 
