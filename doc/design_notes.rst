@@ -145,11 +145,12 @@ Q then gets seven reads that bisect the drop from 0 to 1.25 times that swing. Ev
 Q as the previous state of the next one, which is read for that state's search, so the reads
 follow each other at the clock's own SAE-low time. Once a state's search is done, a read at
 either end of the range sets Q for the other. A read's decision is Q just before the next clock
-edge, after SAE has fallen. The offset is BL - BLB at SAE's half-VDD crossing, midway between
-the highest read that decided 0 and the lowest that decided 1. `wimsa.sense_offset` prints the
-state of larger magnitude with its sign, and fails when a state has no read on either side of
-the decision, when Q sat between the rails before or after a read, or when the bracket is wider
-than 0.5% of VDD.
+edge, after SAE has fallen. The offset is the mean of BL - BLB at SAE's half-VDD crossing in the
+read of the highest drop that decided 0 and that of the lowest drop that decided 1. The bracket
+is taken on the drop, because at ff, 1.95 V the level at SAE carries 2 mV to 4 mV of noise from
+the step, and a bracket taken on it crossed. `wimsa.sense_offset` prints the state of larger
+magnitude with its sign, and fails when a state has no read on either side of the decision, when
+Q sat between the rails before or after a read, or when the bracket is wider than 0.5% of VDD.
 
 With the bitlines falling, the latch nodes lag BL behind the isolation devices, so the latch
 flips with BL still tens of millivolts below BLB at SAE, and the offset has a mean well below

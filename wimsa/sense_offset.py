@@ -13,7 +13,7 @@ STATES = (0, 1)
 # A level within this fraction of a rail counts as that logic level
 RAIL_FRACTION = 0.1
 
-# Widest bracket, as a fraction of the supply, that still counts as a found decision
+# Widest bracket of the drop, as a fraction of the supply, that still counts as a found decision
 WIDEST_BRACKET = 0.005
 
 
@@ -66,7 +66,12 @@ def level(volts, supply, what):
 
 
 def state_offset(state, reads, supply):
-    """Offset in V for one previous state of Q: the middle of its tightest bracket."""
+    """Offset in V for one previous state of Q, from the two reads that bracket its decision.
+
+    The bracket is taken on the drop, which the bench sets exactly, and the offset is the mean
+    of BL - BLB at SAE in those two reads, whose measurement carries a few millivolts of noise
+    at fast corners.
+    """
     if not reads:
         raise DataError(f"no read with Q at {state} before it")
     lows, highs = [], []
@@ -74,19 +79,19 @@ def state_offset(state, reads, supply):
         if level(primed, supply, f"Q before the read at drop {drop:.4g} V") != state:
             raise DataError(f"Q was not primed to {state} before the read at drop {drop:.4g} V")
         if level(after, supply, f"Q after the read at drop {drop:.4g} V"):
-            highs.append(difference)
+            highs.append((drop, difference))
         else:
-            lows.append(difference)
+            lows.append((drop, difference))
     if not lows or not highs:
         side = "0" if not lows else "1"
         raise DataError(f"with Q at {state} before, no read decided {side}: the search does not bracket the decision")
     below, above = max(lows), min(highs)
-    if below >= above:
-        raise DataError(f"with Q at {state} before, a read decided 0 at {below * 1e3:.2f} mV and one decided 1 "
-                        f"at {above * 1e3:.2f} mV")
-    if above - below > WIDEST_BRACKET * supply:
-        raise DataError(f"with Q at {state} before, the bracket is {(above - below) * 1e3:.2f} mV wide")
-    return (below + above) / 2
+    if below[0] >= above[0]:
+        raise DataError(f"with Q at {state} before, a read decided 0 at a drop of {below[0] * 1e3:.2f} mV and one "
+                        f"decided 1 at {above[0] * 1e3:.2f} mV")
+    if above[0] - below[0] > WIDEST_BRACKET * supply:
+        raise DataError(f"with Q at {state} before, the bracket is {(above[0] - below[0]) * 1e3:.2f} mV wide")
+    return (below[1] + above[1]) / 2
 
 
 def offsets(path):
