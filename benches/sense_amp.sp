@@ -139,15 +139,16 @@ let q_end = v(q)[length(v(q)) - 1]
 echo "swing $&swing $&q_end" >> offset_search.dat
 echo "first read: BLB - BL at SAE $&swing V, Q $&q_end V"
 
-* Bisect the drop from 0 to 1.25 times the swing, once for each state of Q. Each read
-* leaves Q as the previous state of the next, which advances that state's search, so
-* a priming read is needed only once a state is done.
-let top = 1.25 * swing
+* Bisect the drop from 0 to twice the swing, once for each state of Q. Each read leaves
+* Q as the previous state of the next, which advances that state's search, so a priming
+* read is needed only once a state is done. A priming read that fails to set Q would
+* repeat for ever, so the reads are counted and the search ends short for the post to fail.
+let top = 2 * swing
 let low_0 = 0
 let high_0 = top
 let low_1 = low_0
 let high_1 = high_0
-while (count_0 lt steps) | (count_1 lt steps)
+while ((count_0 lt steps) | (count_1 lt steps)) & (reads lt 3 * steps)
   let state = q_end gt half
   if state eq 0
     if count_0 lt steps

@@ -141,7 +141,7 @@ BLB                 Set to VDD less the searched drop while the precharge is off
 The extracted column's own sense amplifier is held off (SAE low, ISO high), because its input
 pair is merged into one instance of four fingers a side, which would share one mismatch draw.
 The first read leaves BLB at the precharge level and gives the swing of BL at SAE. Each state of
-Q then gets seven reads that bisect the drop from 0 to 1.25 times that swing. Every read leaves
+Q then gets seven reads that bisect the drop from 0 to twice that swing. Every read leaves
 Q as the previous state of the next one, which is read for that state's search, so the reads
 follow each other at the clock's own SAE-low time. Once a state's search is done, a read at
 either end of the range sets Q for the other. A read's decision is Q just before the next clock
@@ -178,7 +178,11 @@ the PWL bench was not split into its parts (the isolation devices' mismatch, whi
 at a given slope, the lower common mode, and BL's further fall while the latch decides). With
 the 295.7 mV at SAE of the macro bench (CI run of eba779e), the goal sense_margin becomes 8.9,
 against at least 6. At ss, 1.2 V two samples gave -111.1 mV and -85.2 mV, each bracketed by its
-search (`--at vdd=1.2`, commit 701e782).
+search (`--at vdd=1.2`, commit 701e782). Without mismatch the bench gave -36.2 mV at ff, 1.95 V
+(`--corner ff --samples 0 --at vdd=1.95`, commit 701e782 with the post of f8f1065) and
+-51.1 mV at tt (commit f8f1065). Those runs searched up to 1.25 times the swing. At fs that range
+did not reach the decision, and the priming read then repeated without end, so the range now
+reaches twice the swing and the search stops after 21 reads.
 
 One sample takes about 180 s to 200 s of CPU at ss on this 8-core machine with other runs
 beside it. Each read is a whole 20 ns cycle of the control, decoder, replica and 16 sense
