@@ -182,8 +182,8 @@ search (`--at vdd=1.2`, commit 701e782). Without mismatch the bench gave -36.2 m
 (`--corner ff --samples 0 --at vdd=1.95`, commit 701e782 with the post of f8f1065) and
 -51.1 mV at tt (commit f8f1065). Those runs searched up to 1.25 times the swing. At fs that range
 did not reach the decision, and the priming read then repeated without end, so the range now
-reaches twice the swing and the search stops after 21 reads. With that change fs gave -17.9 mV
-without mismatch (commit 2038c60). The 28 samples at ss were not repeated with the wider range.
+reaches twice the swing and the search stops after 21 reads. With that change fs gave -17.9 mV and
+sf -129.8 mV without mismatch (commit 2038c60). The 28 samples at ss were not repeated with the wider range.
 
 One sample takes about 180 s to 200 s of CPU at ss on this 8-core machine with other runs
 beside it. Each read is a whole 20 ns cycle of the control, decoder, replica and 16 sense
