@@ -107,8 +107,11 @@ standby: merged
 setup-hold:
 	$(PYTHON) -m wimsa.sweeps setup-hold build/sweeps/setup_hold doc/tables/setup_hold.rst --label $(LABEL)
 
-# Bit failure probability against supply at every corner, both modes, and each mode's Vmin
+# Bit failure probability against supply at every corner, both modes, each mode's Vmin, and
+# the model against the column bench's mismatch samples
+FAILURE_JOBS ?= 2
 failure-probability: merged
 	$(PYTHON) -m pip install --no-cache-dir --quiet numpy matplotlib
-	$(PYTHON) -m wimsa.model_failure build/sweeps/failure doc/tables/failure_probability.rst --label $(LABEL) -j 4
+	$(PYTHON) -m wimsa.model_failure build/sweeps/failure doc/tables/failure_probability.rst \
+		--mismatch-table doc/tables/model_mismatch.rst --label $(LABEL) -j $(FAILURE_JOBS)
 	$(PYTHON) -m wimsa.model_plot build/sweeps/failure/probability.csv doc/failure_probability.png --label $(LABEL)

@@ -94,8 +94,8 @@ class FarNode:
         return float(np.interp(max(bitline, node), self.bias, self.siemens))
 
 
-def discharge(current, capacitance, start, duration, word_line=None, steps=STEPS, far=None):
-    """Bitline voltage after duration seconds of C(V) dV/dt = -I(V, WL(t)), from start volts.
+def discharge_path(current, capacitance, start, duration, word_line=None, steps=STEPS, far=None):
+    """Bitline voltage at every step of C(V) dV/dt = -I(V, WL(t)) from start volts, as times in s and volts.
 
     word_line is WL against time from the integration's start, or None for a word line
     that is fully on throughout. With a far node, the bitline also charges the sense
@@ -117,6 +117,8 @@ def discharge(current, capacitance, start, duration, word_line=None, steps=STEPS
 
     step = duration / steps
     state = np.array([float(start), float(start)])
+    path = np.empty(steps + 1)
+    path[0] = state[0]
     for number in range(steps):
         time = number * step
         k1 = slope(state, time)
@@ -124,7 +126,13 @@ def discharge(current, capacitance, start, duration, word_line=None, steps=STEPS
         k3 = slope(state + step * k2 / 2, time + step / 2)
         k4 = slope(state + step * k3, time + step)
         state = state + step * (k1 + 2 * k2 + 2 * k3 + k4) / 6
-    return float(state[0])
+        path[number + 1] = state[0]
+    return step * np.arange(steps + 1), path
+
+
+def discharge(current, capacitance, start, duration, word_line=None, steps=STEPS, far=None):
+    """Bitline voltage after duration seconds of C(V) dV/dt = -I(V, WL(t)), from start volts."""
+    return float(discharge_path(current, capacitance, start, duration, word_line, steps, far)[1][-1])
 
 
 def differential(current, capacitance, precharge, duration, word_line=None, steps=STEPS, far=None):
@@ -249,6 +257,9 @@ def spice_number(text):
 # Read windows of the model decks: rising clock edges at 40, 60 and 80 ns
 READS = {"normal": (60.0, 80.0), "stress": (80.0, 86.0)}
 
+# Read windows of the short replica-path deck: rising clock edges at 10 and 20 ns
+SPREAD_READS = {"normal": (10.0, 20.0), "stress": (20.0, 26.0)}
+
 
 class Wave:
     """Saved nodes of a transient, times in ns."""
@@ -282,11 +293,11 @@ class Wave:
         return self.time[inside], self.table[name][inside]
 
 
-def replica_delays(path, supply):
+def replica_delays(path, supply, reads=READS):
     """WL0 to SAE delay of each read, both at half the supply, in s."""
     wave = Wave(path, ["v(wl0)", "v(sae)"])
     delays = {}
-    for mode, (start, stop) in READS.items():
+    for mode, (start, stop) in reads.items():
         word_line = wave.rising("v(wl0)", supply / 2, start, stop)
         enable = wave.rising("v(sae)", supply / 2, word_line, stop)
         delays[mode] = (enable - word_line) * 1e-9
@@ -300,10 +311,10 @@ def replica_delays(path, supply):
 EDGE_START = 0.1
 
 
-def word_line_edge(path, supply, mode, start=EDGE_START):
+def word_line_edge(path, supply, mode, start=EDGE_START, reads=READS):
     """WL0 of the replica-path run against time from its start crossing, and that crossing's lead on 50%, in s."""
     wave = Wave(path, ["v(wl0)", "v(sae)"])
-    first, stop = READS[mode]
+    first, stop = reads[mode]
     middle = wave.rising("v(wl0)", supply / 2, first, stop)
     begin = wave.rising("v(wl0)", supply * start, first, middle)
     times, levels = wave.segment("v(wl0)", begin - 1.0, stop)

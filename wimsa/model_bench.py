@@ -12,6 +12,7 @@ from .data import DataError
 
 DECKS = Path(__file__).resolve().parent.parent / "benches" / "model"
 MODES = ("normal", "stress")
+PARTS = {1: "cell_current", 2: "replica_spread", 3: "bitline_cap"}
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|timestep too small|no such vector", re.IGNORECASE)
 
 
@@ -69,6 +70,38 @@ def predict(currents, capacitance, delays, edges, supply):
     return found
 
 
+def part_wanted(setting):
+    """The failure sweep sets part = 1, 2 or 3 to run one deck alone for mismatch samples."""
+    try:
+        part = int(float(setting))
+    except ValueError:
+        raise DataError(f"part = {setting} is not a number") from None
+    if part not in (0, *PARTS):
+        raise DataError(f"part = {setting}, one of 0, {', '.join(str(number) for number in PARTS)} expected")
+    return part
+
+
+def run_part(part, folder, header, netlist, supply):
+    """One deck alone, with its figures; the failure sweep reads its data files."""
+    deck = PARTS[part]
+    log, _ = simulate(deck, folder, header, netlist)
+    if deck == "cell_current":
+        for mode in MODES:
+            current = model.read_current_file(folder / f"current_{mode}.dat", supply)
+            print(f"model_current_{mode} = {1e6 * current(supply, supply):.4g}")
+    elif deck == "replica_spread":
+        path = folder / "replica_spread.dat"
+        delays = model.replica_delays(path, supply, model.SPREAD_READS)
+        for mode in MODES:
+            _, lead = model.word_line_edge(path, supply, mode, reads=model.SPREAD_READS)
+            print(f"model_delay_{mode} = {1e9 * delays[mode]:.4g}")
+            print(f"model_lead_{mode} = {1e9 * lead:.4g}")
+    else:
+        near, far = model.capacitance_file(log)
+        print(f"model_cbl = {1e15 * near(supply):.4g}")
+        print(f"model_csa = {1e15 * far.capacitance(supply):.4g}")
+
+
 def column_wanted(setting):
     """The sweeps set column = 0 to run the model's blocks alone."""
     try:
@@ -80,6 +113,10 @@ def column_wanted(setting):
 def main():
     try:
         folder, header, netlist, supply = environment()
+        part = part_wanted(os.environ.get("SIGNOFF_PART", "0"))
+        if part:
+            run_part(part, folder, header, netlist, supply)
+            return 0
         with_column = column_wanted(os.environ.get("SIGNOFF_COLUMN", "1"))
         wire = model.wire_capacitance(netlist, "BL")
         currents, capacitance, delays, edges = blocks(folder, header, netlist, supply)

@@ -10,13 +10,17 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from .model_failure import CORNERS, MODES, VMIN_PROBABILITY  # noqa: E402
+from .model_failure import CORNERS, MODES, VMIN_PROBABILITY, vmin  # noqa: E402
 
-# Gaussian tails past about 37 sigma underflow to zero, so they are drawn here
-FLOOR = 1e-300
+# Axis of the probability; smaller values are drawn on its floor
+BOTTOM = 1e-20
+TOP = 1.0
 
 
 def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"{path}: file is missing")
     with open(path, newline="") as handle:
         return list(csv.DictReader(handle))
 
@@ -32,28 +36,33 @@ def main():
     if not rows:
         raise SystemExit(f"{arguments.data}: no rows")
     figure, axes = plt.subplots(1, 2, figsize=(9, 4), sharey=True)
-    smallest = 1.0
     for axis, mode in zip(axes, MODES):
         for corner in [corner for corner in CORNERS if any(row["corner"] == corner for row in rows)]:
-            mine = [row for row in rows if row["corner"] == corner]
+            mine = sorted((row for row in rows if row["corner"] == corner), key=lambda row: float(row["supply"]))
             supplies = [float(row["supply"]) for row in mine]
+
             # draw a block failure at 1, so the curve ends where the block stops working
-            values = [1.0 if row["failed"] else max(float(row[f"p_{mode}"]), FLOOR) for row in mine]
-            smallest = min(smallest, *values)
+            values = [TOP if row["failed"] else min(max(float(row[f"p_{mode}"]), BOTTOM), TOP) for row in mine]
             line, = axis.semilogy(supplies, values, marker="o", markersize=3, label=corner)
             failed = [supply for supply, row in zip(supplies, mine) if row["failed"]]
-            axis.plot(failed, [1.0] * len(failed), "x", color=line.get_color(), markersize=8)
+            axis.plot(failed, [TOP] * len(failed), "x", color=line.get_color(), markersize=8)
+
+            # mark Vmin where the curve crosses the limit
+            volts, how = vmin(supplies, [None if row["failed"] else float(row[f"p_{mode}"]) for row in mine])
+            if volts is not None:
+                axis.plot([volts], [VMIN_PROBABILITY], "v", color=line.get_color(), markersize=7,
+                          markeredgecolor="black", markeredgewidth=0.5)
         axis.axhline(VMIN_PROBABILITY, color="grey", linestyle="--", linewidth=0.8)
         axis.set_title(f"{mode.capitalize()} read")
         axis.set_xlabel("VDD (V)")
         axis.grid(True, which="major", linewidth=0.3)
-    axes[0].set_ylabel("Bit failure probability")
-    axes[0].set_ylim(min(smallest, VMIN_PROBABILITY) / 100, 2)
-    axes[1].legend(loc="lower left", fontsize=8, title="x: a block fails", title_fontsize=8)
+    axes[0].set_ylabel("Bit failure probability, averaged over macros")
+    axes[0].set_ylim(BOTTOM, TOP * 2)
+    axes[1].legend(loc="lower left", fontsize=8, title="x: a block fails, v: Vmin", title_fontsize=8)
     figure.suptitle(f"Wimsa bit failure probability, model, commit {arguments.label}", fontsize=10)
     figure.tight_layout()
     arguments.picture.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.picture, dpi=100)
+    figure.savefig(arguments.picture, dpi=80)
     print(f"wrote {arguments.picture}", file=sys.stderr)
 
 
