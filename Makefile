@@ -108,10 +108,12 @@ setup-hold:
 	$(PYTHON) -m wimsa.sweeps setup-hold build/sweeps/setup_hold doc/tables/setup_hold.rst --label $(LABEL)
 
 # Bit failure probability against supply at every corner, both modes, each mode's Vmin, and
-# the model against the column bench's mismatch samples
+# the model against the column bench's mismatch samples. FAILURE_FLAGS=--reuse keeps the runs
+# that finished before.
 FAILURE_JOBS ?= 2
+FAILURE_FLAGS ?=
 failure-probability: merged
 	$(PYTHON) -m pip install --no-cache-dir --quiet numpy matplotlib
 	$(PYTHON) -m wimsa.model_failure build/sweeps/failure doc/tables/failure_probability.rst \
-		--mismatch-table doc/tables/model_mismatch.rst --label $(LABEL) -j $(FAILURE_JOBS)
+		--mismatch-table doc/tables/model_mismatch.rst --label $(LABEL) -j $(FAILURE_JOBS) $(FAILURE_FLAGS)
 	$(PYTHON) -m wimsa.model_plot build/sweeps/failure/probability.csv doc/failure_probability.png --label $(LABEL)

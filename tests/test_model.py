@@ -470,3 +470,15 @@ def test_screen_supply_in_both_orders(order):
     rejections = dict(list({1.4: [1e-6, 2e-3], 1.2: [5e-3, 2e-3], 1.1: [0.02, 1e-3], 1.3: [1e-5, 1e-4]}.items())[::order])
     assert model_failure.screen_supply(rejections) == 1.2
     assert model_failure.screen_supply({1.4: [0.5]}) is None
+
+
+def test_offset_sigma_is_pooled_over_corners():
+    print("two corners of two offset samples each")
+    offsets = {"ss": {1.4: {"mean": -70.0, "sigma": 14.1, "values": [-80.0, -60.0]}},
+               "fs": {1.4: {"mean": -50.0, "sigma": 0.0, "values": [-50.0, -50.0]}, 1.8: None}}
+    pooled = model_failure.pooled_offsets(offsets)
+    assert pooled["ss"][1.4] == {"mean": -70.0, "sigma": pytest.approx(10.0)}
+    assert pooled["fs"][1.4]["sigma"] == pytest.approx(10.0)
+    assert pooled["fs"][1.8] is None
+    with pytest.raises(DataError):
+        model_failure.pooled_offsets({"ss": {1.4: {"mean": -70.0, "sigma": 0.0, "values": [-70.0]}}})

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -41,8 +42,8 @@ def main():
             mine = sorted((row for row in rows if row["corner"] == corner), key=lambda row: float(row["supply"]))
             supplies = [float(row["supply"]) for row in mine]
 
-            # draw a block failure at 1, so the curve ends where the block stops working
-            values = [TOP if row["failed"] else min(max(float(row[f"p_{mode}"]), BOTTOM), TOP) for row in mine]
+            # break the curve where a block fails and mark that supply at the top
+            values = [math.nan if row["failed"] else min(max(float(row[f"p_{mode}"]), BOTTOM), TOP) for row in mine]
             line, = axis.semilogy(supplies, values, marker="o", markersize=3, label=corner)
             failed = [supply for supply, row in zip(supplies, mine) if row["failed"]]
             axis.plot(failed, [TOP] * len(failed), "x", color=line.get_color(), markersize=8)
