@@ -500,9 +500,10 @@ def vmin_text(records, mode):
     supplies = [record["supply"] for record in records]
     values = [None if record["failed"] else record[f"p_{mode}"] for record in records]
     volts, how = vmin(supplies, values)
-    if volts is None:
-        return "above 1.95"
     pairs = sorted(zip(supplies, values))
+    if volts is None:
+        top, value = pairs[-1]
+        return f"above {top:.2f} ({'block fails' if value is None else probability_text(value)} at {top:.2f} V)"
     shown = [pair for pair in pairs if abs(pair[0] - volts) < STEP + 1e-6 or pair[0] == pairs[0][0]][:2]
     if how == "interpolated":
         below = max(pair for pair in pairs if pair[0] < volts)
@@ -685,12 +686,15 @@ def header(label):
         f"share one sense amplifier.\n\n"
         f"The offset is the differential at SAE at which the sense amplifier's decision flips, from its own "
         f"bench, whose SAE and ISO come from the replica and control blocks and whose BL is discharged "
-        f"through the extracted column's row 0. A sample of that bench costs about 5 minutes of CPU, so it "
+        f"through the extracted column's row 0. A sample of that bench costs about 3 minutes of CPU, so it "
         f"was run with {OFFSET_SAMPLES} samples at each corner at "
         f"{', '.join(f'{level:.1f} V' for level in OFFSET_SUPPLIES)} only. Each corner keeps its own mean, the "
         f"sigma is pooled over the five corners, and both are held at every supply. The cell, replica-path "
         f"and bitcell runs are of the schematic blocks, and the bitline capacitance is the extracted "
         f"column's.\n\n"
+        f"Every run is a signoff sim of the project's benches at the corner's own temperature, and sample n "
+        f"of every bench uses the fixed seed n. With so few samples a draw, the tails far past 3 sigma rest "
+        f"on the Gaussian fits alone, so read them as margins, not as measured rates.\n\n"
         f"Vmin is the lowest supply from which the per-bit failure probability stays at or below "
         f"{VMIN_PROBABILITY:g}, the one-sided tail at 6 sigma, interpolated in log probability between "
         f"supplies. The probabilities beside it are those of the two supplies around it. The sweep steps down "
