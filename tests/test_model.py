@@ -482,3 +482,19 @@ def test_offset_sigma_is_pooled_over_corners():
     assert pooled["fs"][1.8] is None
     with pytest.raises(DataError):
         model_failure.pooled_offsets({"ss": {1.4: {"mean": -70.0, "sigma": 0.0, "values": [-70.0]}}})
+
+
+def test_offset_samples_without_a_figure_are_left_out(tmp_path):
+    print("two sense amplifier samples, one rejected by the bench's own post script")
+    runs = tmp_path / "spec" / "sense_amp"
+    (runs / "ss_sample_1").mkdir(parents=True)
+    (runs / "ss_sample_1" / "post.log").write_text("wimsa.sense_offset: a read decided 0 and one decided 1\n")
+    (runs / "ss_sample_2").mkdir()
+    (runs / "ss_sample_2" / "post.log").write_text("offset = -60.5\n")
+    assert model_failure.offsets_found(tmp_path) == ([-60.5], ["ss_sample_1"])
+    (runs / "ss_sample_2" / "post.log").write_text("offset = -60.5\noffset = -61.0\n")
+    with pytest.raises(DataError):
+        model_failure.offsets_found(tmp_path)
+    (runs / "ss_sample_2" / "post.log").write_text("no figure\n")
+    with pytest.raises(DataError):
+        model_failure.offsets_found(tmp_path)

@@ -376,6 +376,29 @@ def block_results(out, corner, supply):
     return capacitance, blocks
 
 
+def offsets_found(folder):
+    """Offsets of the sense amplifier samples that gave one, and the names of those that did not.
+
+    A sample whose search the bench's own post script rejects is left out, and at least one
+    must remain.
+    """
+    values, failed = [], []
+    for run in sample_folders(folder, "sense_amp"):
+        found = {}
+        for log in ("run.log", "post.log"):
+            if (run / log).is_file():
+                found |= figures(run / log)
+        if len(found.get("offset", [])) == 1:
+            values.append(found["offset"][0])
+        elif not found.get("offset"):
+            failed.append(run.name)
+        else:
+            raise DataError(f"{run}: {len(found['offset'])} values of offset, one expected")
+    if not values:
+        raise DataError(f"{folder}: no sample gave an offset")
+    return values, failed
+
+
 def corner_spreads(out, corner, supplies):
     """Develop time's relative sigma and the offset at the supplies where they were sampled, None where a run failed."""
     replica, offset, notes = {}, {}, []
@@ -389,10 +412,13 @@ def corner_spreads(out, corner, supplies):
                 notes.append(f"replica path at {supply:.2f} V: {error}")
         if any(abs(supply - level) < 1e-6 for level in OFFSET_SUPPLIES):
             try:
-                values = sample_figures(Path(f"{base}_sense_amp"), "sense_amp", "offset")
-                if len(values) != OFFSET_SAMPLES:
-                    raise DataError(f"{len(values)} samples of {OFFSET_SAMPLES}")
-                offset[supply] = dict(zip(("mean", "sigma"), spread(values, "offset")), values=values)
+                values, failed = offsets_found(Path(f"{base}_sense_amp"))
+                if len(values) + len(failed) != OFFSET_SAMPLES:
+                    raise DataError(f"{len(values) + len(failed)} samples of {OFFSET_SAMPLES}")
+                for run in failed:
+                    notes.append(f"{supply:.2f} V, the sense amplifier sample {run} gave no offset, because the "
+                                 f"bench's own post script rejected its search, and is left out")
+                offset[supply] = {"mean": statistics.fmean(values), "sigma": None, "values": values}
             except DataError as error:
                 offset[supply] = None
                 notes.append(f"sense amplifier at {supply:.2f} V: {error}")
@@ -468,11 +494,11 @@ def condition(out, corner, supply, replica, offset):
     return record
 
 
-def extend(out, config, corner, supplies, temp, workers, reuse):
+def extend(out, config, corner, supplies, temp, workers, reuse, offset):
     """Go on down in 0.1 V steps while a mode still meets its probability at the lowest supply."""
     while True:
         lowest = min(supplies)
-        replica, offset, _ = corner_spreads(out, corner, supplies)
+        replica, _, _ = corner_spreads(out, corner, supplies)
         record = condition(out, corner, lowest, replica, offset)
         below = round(lowest - STEP, 2)
         if record["failed"] or below < FLOOR or all(record[f"p_{mode}"] > VMIN_PROBABILITY for mode in MODES):
@@ -641,18 +667,21 @@ def write_csv(records, path):
 
 
 def collect(out, corners):
-    found = {}
+    """Records of every corner and supply run, and notes on the runs left out."""
+    found, notes = {}, []
     for corner in corners:
         supplies = supplies_run(out, corner)
         if not supplies:
             raise DataError(f"{out}: no runs at {corner}")
-        replica, offset, notes = corner_spreads(out, corner, supplies)
-        for note in notes:
+        replica, offset, found_notes = corner_spreads(out, corner, supplies)
+        for note in found_notes:
             print(f"{corner}: {note}", file=sys.stderr)
+            notes.append(f"At {corner}, {note}.")
         found[corner] = (supplies, replica, offset)
     offsets = pooled_offsets({corner: offset for corner, (_, _, offset) in found.items()})
-    return [condition(out, corner, supply, replica, offsets[corner])
-            for corner, (supplies, replica, _) in found.items() for supply in supplies]
+    records = [condition(out, corner, supply, replica, offsets[corner])
+               for corner, (supplies, replica, _) in found.items() for supply in supplies]
+    return records, notes
 
 
 def replica_counts():
@@ -722,18 +751,21 @@ def main():
         jobs = [job for corner in arguments.corners for supply in arguments.supplies
                 for job in condition_jobs(arguments.config, arguments.out, corner, supply, temperatures[corner])]
         run_jobs(jobs, arguments.j, arguments.reuse)
+        offsets = pooled_offsets({corner: corner_spreads(arguments.out, corner, list(arguments.supplies))[1]
+                                  for corner in arguments.corners})
         for corner in arguments.corners:
             extend(arguments.out, arguments.config, corner, list(arguments.supplies), temperatures[corner],
-                   arguments.j, True)
+                   arguments.j, True, offsets[corner])
 
     print("collecting the spreads and differentials", file=sys.stderr)
     try:
-        records = collect(arguments.out, arguments.corners)
+        records, notes = collect(arguments.out, arguments.corners)
     except DataError as error:
         raise SystemExit(f"failure probability: {error}")
     write_csv(records, arguments.out / "probability.csv")
     arguments.table.parent.mkdir(parents=True, exist_ok=True)
-    arguments.table.write_text(header(arguments.label) + vmin_table(records) + "\n" + detail_table(records))
+    left_out = "".join(f"{note}\n\n" for note in notes)
+    arguments.table.write_text(header(arguments.label) + left_out + vmin_table(records) + "\n" + detail_table(records))
     arguments.mismatch_table.write_text(mismatch_header(arguments.label) + mismatch_table(records))
     (arguments.out / "screen.rst").write_text(screen_text(records, arguments.label))
     print(f"wrote {arguments.table}, {arguments.mismatch_table}, {arguments.out / 'screen.rst'} and "
