@@ -583,7 +583,7 @@ COLUMN_SUPPLY = 1.4
 
 
 def mismatch_table(records):
-    rows = []
+    rows, outside = [], []
     for (corner, mode), measured in COLUMN_LOWEST.items():
         found = [record for record in records if record["corner"] == corner
                  and abs(record["supply"] - COLUMN_SUPPLY) < 1e-6 and not record["failed"]]
@@ -593,10 +593,15 @@ def mismatch_table(records):
         record = found[0]
         mean, sigma = record[f"grid_{mode}"]
         low, middle, high = column_prediction(mean, sigma, record[f"relative_{mode}"])
+        if not low <= measured <= high:
+            outside.append(f"{corner} in {mode} reads ({100 * (middle - measured) / measured:+.0f}%)")
         rows.append([corner, mode, f"{record[f'diff_{mode}']:.0f}", f"{record[f'bit_sigma_{mode}']:.1f}",
                      f"{middle:.0f} ({low:.0f} to {high:.0f})", f"{measured}",
                      f"{100 * (middle - measured) / measured:+.0f}%"])
-    return list_table(["Corner", "Mode", "Model differential, no mismatch (mV)", "Bit sigma (mV)",
+    verdict = ("The column's lowest lies within the model's 10% to 90% points in every case.\n\n" if not outside else
+               f"The model and the column disagree at {' and '.join(outside)}, where the column's lowest lies "
+               f"outside the model's 10% to 90% points.\n\n")
+    return verdict + list_table(["Corner", "Mode", "Model differential, no mismatch (mV)", "Bit sigma (mV)",
                        "Model, lowest of 20 samples: median (10% to 90%) (mV)",
                        "Column bench, lowest of 20 samples (mV)", "Model against column"], rows)
 
