@@ -154,8 +154,8 @@ exists.
      - The isolation devices' turn-off kicks the high bitline down by about 70 mV, which the
        offset bench did not apply.
      - serious
-     - The sense_amp bench drives SAE and ISO from the replica and control blocks, lets BL
-       fall by a read of the extracted column's row 0 with BLB floating from RWL0's rise, and
+     - The sense_amp bench applies SAE and ISO with the macro's edges and delay, at the
+       macro's bitline levels at SAE, leaves the bitlines floating from 0.1 ns before SAE, and
        prints the worse offset of the two previous states of Q.
      - sense_amp bench (row sa_offset_sigma, goal sense_margin).
    * - R7

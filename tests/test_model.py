@@ -486,7 +486,7 @@ def test_offset_sigma_is_pooled_over_corners():
 
 def test_offset_samples_without_a_figure_are_left_out(tmp_path):
     print("two sense amplifier samples, one rejected by the bench's own post script")
-    runs = tmp_path / "spec" / "sense_amp"
+    runs = tmp_path / "spec" / "sense_read"
     (runs / "ss_sample_1").mkdir(parents=True)
     (runs / "ss_sample_1" / "post.log").write_text("wimsa.sense_offset: a read decided 0 and one decided 1\n")
     (runs / "ss_sample_2").mkdir()

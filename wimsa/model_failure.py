@@ -290,7 +290,7 @@ def condition_jobs(config, out, corner, supply, temp):
              at + (f"part={PARTS['replica']}",)),
             (config, "bitcell", Path(f"{base}_bitcell"), corner, CELL_SAMPLES, at)]
     if any(abs(supply - level) < 1e-6 for level in OFFSET_SUPPLIES):
-        jobs.append((config, "sense_amp", Path(f"{base}_sense_amp"), corner, OFFSET_SAMPLES, at))
+        jobs.append((config, "sense_read", Path(f"{base}_sense_amp"), corner, OFFSET_SAMPLES, at))
     return jobs
 
 
@@ -383,7 +383,7 @@ def offsets_found(folder):
     must remain.
     """
     values, failed = [], []
-    for run in sample_folders(folder, "sense_amp"):
+    for run in sample_folders(folder, "sense_read"):
         found = {}
         for log in ("run.log", "post.log"):
             if (run / log).is_file():
