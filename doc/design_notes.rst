@@ -507,3 +507,8 @@ about 105, about 710 minutes in all. At five runs at once that adds about 68 min
 time, so a clean-clone CI would take about 160 minutes against its limit of 120, and a march
 run about 88 minutes against the bench's time-out of 90. This is an estimate from the ratios
 above, and no CI run was made with the new settings.
+
+The macro bench now also prints sense_node_diff, the differential between the sense amplifier's
+latch nodes of column 15 at SAE, smallest over every read. `signoff sim` of the macro bench on
+commit 1c9c857 gave 112.1 mV at ss (bitline_diff 295.7 mV) and 118.6 mV at ff (348.7 mV), with
+clock_to_q 3.912 ns at ss as in the CI run of eba779e.
