@@ -126,7 +126,8 @@ previous states of Q then differ by 0.23 mV on average.
 Offset bench on the read path
 -----------------------------
 
-The offset bench (`benches/sense_amp.sp`) reads row 0 of the extracted column at 50 MHz with
+The read-path offset bench (`benches/sense_amp_read.sp`, bench sense_read) reads row 0 of the
+extracted column at 50 MHz with
 the schematic control, row decoder and replica, so that the sense amplifier under test (a
 schematic `wimsa_sense_amp`) sees the macro's own read. Its inputs come from these blocks:
 
@@ -179,8 +180,8 @@ swing at SAE had a mean of 276.6 mV and a sigma of 55.8 mV, and the offset follo
 -0.86), and the offsets lie about that line with a sigma of 17.4 mV. The rest of the change from
 the PWL bench was not split into its parts (the isolation devices' mismatch, which sets the lag
 at a given slope, the lower common mode, and BL's further fall while the latch decides). With
-the 295.7 mV at SAE of the macro bench (CI run of eba779e), the goal sense_margin becomes 8.9,
-against at least 6. At ss, 1.2 V two samples gave -111.1 mV and -85.2 mV, each bracketed by its
+the 295.7 mV at SAE of the macro bench (CI run of eba779e), the goal sense_margin would be 8.9
+with this bench, against at least 6. At ss, 1.2 V two samples gave -111.1 mV and -85.2 mV, each bracketed by its
 search (`--at vdd=1.2`, commit 701e782). Without mismatch the bench gave -36.2 mV at ff, 1.95 V
 (`--corner ff --samples 0 --at vdd=1.95`, commit 701e782 with the post of f8f1065) and
 -51.1 mV at tt (commit f8f1065). Those runs searched up to 1.25 times the swing. At fs that range
@@ -195,6 +196,14 @@ and loading the netlist takes 15 s to 20 s. In runs without mismatch
 at ss, a 2 ns step limit in place of 0.1 ns saved 15% of the analysis time, but gave a swing
 48 mV larger, and two reads at the same drop differed by 25 mV at SAE against 0.04 mV with the
 0.1 ns limit, so the bench keeps 0.1 ns.
+
+At that cost the row's 40 samples would add about two hours of CPU to CI, about 25 minutes of
+wall time at five runs at once, which CI does not fit beside its other runs. The signed bench,
+`benches/sense_amp.sp`, is therefore still the PWL bench, whose SAE, ISO and bitline levels are
+typed in from a read-timing run of a commit that is not in the history, and the read-path bench
+runs outside CI for the failure-probability sweep. Both are listed in signoff/pending. The
+bench was developed as `benches/sense_amp.sp`, so the runs named above ran it under the bench
+name sense_amp.
 
 Drawn column
 ------------
@@ -586,3 +595,8 @@ rows rest on a step that is not within the bar. The accurate setting read 0 wron
 run above, which covers the first 8 reads at ss and ff (checkerboard) and at ss (march), not the
 whole patterns. Closing this needs a setting that meets the bar at a cost that CI fits, or a
 cheaper run elsewhere in CI. It is listed in signoff/pending.
+
+The macro bench now also prints sense_node_diff, the differential between the sense amplifier's
+latch nodes of column 15 at SAE, smallest over every read. `signoff sim` of the macro bench on
+commit 1c9c857 gave 112.1 mV at ss (bitline_diff 295.7 mV) and 118.6 mV at ff (348.7 mV), with
+clock_to_q 3.912 ns at ss as in the CI run of eba779e.
