@@ -303,15 +303,93 @@ The plots are made by `python3 -m wimsa.datasheet_plots` from the sign-off run's
 Failure probability and Vmin
 ----------------------------
 
-The model gives the probability that one bit fails against supply, from 1.2 V to 1.95 V at
-every corner, in normal and stress reads (`make failure-probability` at commit c3b0cb2, model,
+The model gives the probability that one bit fails against supply, from 1.3 V to 1.95 V at
+every corner, in normal and stress reads (`make failure-probability` at commit a09386d, model,
 `tables/failure_probability.rst`). A bit fails by a read upset, a failed write or a sense
-amplifier whose offset exceeds the model's differential at SAE. Each mechanism is a Gaussian
-tail from the mean and sigma of the sweep's own mismatch runs at that corner and supply (20
-bitcell samples, 10 sense amplifier samples, schematic blocks), and the three are summed. Vmin
-is the lowest supply from which the probability stays at or below 1e-9 a bit (about 3e-7 for
-the macro). It is 1.2 V or below at every corner in both modes: the highest probability found
-is 2.8e-27 a bit, a stress-mode read upset at ff, 1.95 V, 85 C. With 20 and 10 samples, tails this
-far out rest on the Gaussian fit alone, so read them as margins, not as measured rates.
+amplifier whose offset opposes and exceeds the bit's differential at SAE. The differential
+spreads by two draws: each cell's read current (a bit draw, 20 one-cell samples) and the
+replica path's develop time (a macro draw, 10 to 20 samples). The offset comes from the
+read-path offset bench (2 samples a corner at 1.4 V), whose mean is -24 mV to -144 mV and
+whose pooled sigma is 15.1 mV. The per-bit probability is averaged over the macro draw, and
+a macro fails when any of its 256 bits fails. Vmin is the lowest supply from which the
+probability stays at or below 1e-9 a bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vmin, normal read
+     - Vmin, stress read
+   * - tt
+     - 1.81 V
+     - above 1.95 V (2.6e-8 a bit at 1.95 V)
+   * - ss
+     - 1.80 V
+     - above 1.95 V (5.9e-9 a bit at 1.95 V)
+   * - ff
+     - 1.71 V
+     - 1.75 V
+   * - sf
+     - above 1.95 V (3.0e-7 a bit at 1.95 V)
+     - above 1.95 V (1.7e-5 a bit at 1.95 V)
+   * - fs
+     - 1.53 V
+     - 1.72 V
+
+The sense term sets every Vmin. At ss, 1.4 V the model gives 1.8e-5 a bit in normal reads
+(0.46% of macros) and 2.8e-4 in stress reads (6.2%). These tails rest on Gaussian fits of 20
+samples and, for the offset, of 2 samples a corner, and the offset bench's spread already holds
+part of the cell current's spread through the isolation devices' lag, which the differential's
+bit draw counts again, so the figures lean to the pessimistic side. Against the column bench's
+20 mismatch samples the model's lowest differential reads 6% to 32% high
+(`tables/model_mismatch.rst`), so the differential's spread is not overstated. No bench has read
+a wrong bit: the column bench read none in 80 mismatch samples at ss and fs.
 
 .. image:: failure_probability.png
+
+Stress-mode screen
+~~~~~~~~~~~~~~~~~~
+
+You screen weak cells with the March C- self-test in stress mode (TM_STRESS high, so every cell
+reads at its 6T ratio) at 1.95 V. That is the lowest supply of the model's sweep at which the
+screen rejects at most 1% of good macros at every corner. A bit is weak when its normal-mode read
+SNM at 1.4 V is below 120 mV, and a weak macro holds at least one weak bit. The march rejects a
+bit whose stress-mode SNM is below zero or that fails a stress read otherwise. The fractions
+come from the model of commit a09386d, with the normal and stress SNM of each bitcell sample
+taken as a correlated Gaussian pair over 20 samples. A weak bit lies far in the tail of that
+fit, so the fraction caught is an extrapolation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNM correlation
+     - Weak macros
+     - Good macros rejected at 1.95 V
+     - Weak macros caught at 1.95 V
+   * - tt
+     - 0.94
+     - below 1e-30
+     - 6.6e-6
+     - 1
+   * - ss
+     - 0.92
+     - below 1e-30
+     - 1.5e-6
+     - 0.998
+   * - ff
+     - 0.96
+     - below 1e-30
+     - 2.1e-9
+     - 1
+   * - sf
+     - 0.94
+     - below 1e-30
+     - 4.4e-3
+     - 0.999
+   * - fs
+     - 0.89
+     - below 1e-30
+     - 2.3e-9
+     - 1
+

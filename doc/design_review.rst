@@ -194,3 +194,52 @@ exists.
        of eba779e took 370 minutes of user CPU and 93 minutes of wall time, still far above
        the 180 minutes that a 2-core machine finishes within 120 minutes.
      - CI run time in the README's simulation-time table, listed in signoff/pending.
+   * - R9
+     - The checkerboard and march decks ran with device bypass and a 5 ns limit. Against a
+       50 ps, trtol=1 reference at ss their SAE came up to 0.25 ns late and the differential at
+       SAE was up to 105 mV off in single reads, although every bit read right.
+     - serious
+     - Step-control table of every bench that reads (design notes, Step control of the benches
+       that read bits). trtol=1 with a 1 ns limit meets 20 ps and 10 mV but costs 2.4 and 2.6
+       times the CPU, an estimated 160-minute CI, so the two decks keep their old step for now.
+       The column bench runs at trtol=1. The checkerboard and march print bitline_diff_min.
+     - step-control table; bitline_diff_min from the checkerboard and march benches; listed in
+       signoff/pending as read_step_control.
+   * - R10
+     - The failure model used the nominal differential against the offset alone, so it gave
+       below 1e-30 a bit at ss, 1.4 V, while 20 column mismatch samples reached 156 mV against
+       284 mV without mismatch. Every Vmin read 1.2 V or below.
+     - serious
+     - The differential now spreads by a bit draw (one-cell read current samples) and a macro
+       draw (replica-path samples of the develop time), averaged per bit and per macro. The sweep
+       runs from 1.95 V down to 1.3 V and gives each mode's Vmin at each corner, between 1.53 V
+       and above 1.95 V, set by the sense term. The datasheet gives the stress-mode screen.
+     - model tests (`tests/test_model.py`); failure-probability table and the model against the
+       column bench's mismatch samples, from `make failure-probability`.
+   * - R11
+     - The offset bench takes SAE, ISO and its bitline levels from a run of a commit that is not
+       in the history, with ideal edges and settled bitlines.
+     - serious
+     - The read-path offset bench (bench sense_read) drives SAE and ISO from the replica and
+       control blocks and lets BL fall by a read of the extracted column, from both states of
+       Q, with the worse state picked by a post script. It gives 33.1 mV sigma over 28 samples
+       at ss against 9.97 mV, mostly from the lag of the latch nodes behind a falling BL. At
+       about 190 s of CPU a sample it does not fit CI yet, so the signed bench is unchanged.
+       The macro bench prints sense_node_diff (112.1 mV at ss).
+     - `tests/test_sense_offset.py`; design notes, Offset bench on the read path; listed in
+       signoff/pending as offset_bench_history.
+   * - R12
+     - Worst-case picks and the model's prediction had no test with unequal values in both
+       orders, a known answer or a swapped input.
+     - minor
+     - Tests of the flow's worse slack in both orders, the offset bench's worse state in both
+       orders, and the model's column read with a known answer, BL and BLB swapped and a
+       garbled file.
+     - pytest (`tests/test_bist_flow.py`, `tests/test_sense_offset.py`, `tests/test_model.py`).
+   * - R13
+     - The review table and the design notes still said that parts were not built, and gave a
+       reason for two leakage attempts that no longer held.
+     - minor
+     - The rows name the cases that cover them, DR2 gives eight gate delays, and superseded
+       statements in the design notes point to the section that replaced them.
+     - this table and the design notes.
