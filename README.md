@@ -249,4 +249,6 @@ minutes, which is listed in `signoff/pending`.
 - `doc/tables/failure_probability.rst` and `doc/failure_probability.png`: the model's bit failure
   probability against supply at every corner in both modes, and each mode's Vmin, from
   `make failure-probability`.
+- `doc/tables/model_mismatch.rst`: the model's lowest differential of 20 column samples against
+  the column bench's mismatch runs, from `make failure-probability`.
 - `doc/datasheet.rst`: the datasheet, a user guide to the macro.
