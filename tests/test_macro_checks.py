@@ -112,6 +112,16 @@ def small_sequence():
             patterns.read(0, 0xFFFF, stress=True)]
 
 
+def run_post(folder, monkeypatch, capsys, bench, waves):
+    """Write a bench's data file from synthetic waves, run its post and return what it printed."""
+    names = macro_checks.names(bench)
+    write_table(folder / f"{bench}.data", names, [waves.columns[name] for name in names])
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    macro_checks.main([bench])
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
 def test_clean_run_has_no_error():
     print("checking an ideal run")
     sequence = small_sequence()
@@ -207,12 +217,7 @@ def test_supply_current_sign_and_scale():
 def test_figures_from_a_file(tmp_path, monkeypatch, capsys):
     sequence = patterns.macro_sequence()
     waves = Builder(sequence).build()
-    names = macro_checks.names("macro")
-    write_table(tmp_path / "macro.data", names, [waves.columns[name] for name in names])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    macro_checks.main(["macro"])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = run_post(tmp_path, monkeypatch, capsys, "macro", waves)
     assert float(printed["errors"]) == 0
     assert float(printed["rwl_violations"]) == 0
     assert float(printed["clock_to_q"]) == pytest.approx(3.0, abs=0.06)
@@ -256,12 +261,7 @@ def test_sense_node_difference_takes_the_smallest_in_mv(sense):
 
 def test_macro_figures_hold_the_sense_node_difference(tmp_path, monkeypatch, capsys):
     waves = Builder(patterns.macro_sequence(), sense_difference=0.08).build()
-    names = macro_checks.names("macro")
-    write_table(tmp_path / "macro.data", names, [waves.columns[name] for name in names])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    macro_checks.main(["macro"])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = run_post(tmp_path, monkeypatch, capsys, "macro", waves)
     assert float(printed["sense_node_diff"]) == pytest.approx(80, abs=3)
     assert float(printed["bitline_diff"]) == pytest.approx(300, abs=5)
 
@@ -283,12 +283,7 @@ def test_checkerboard_prints_the_smallest_bitline_difference(tmp_path, monkeypat
     builder = Builder(sequence)
     builder.difference[cycles[0]], builder.difference[cycles[1]] = 0.15, 0.22
     waves = builder.build()
-    names = macro_checks.names("checkerboard")
-    write_table(tmp_path / "checkerboard.data", names, [waves.columns[name] for name in names])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    macro_checks.main(["checkerboard"])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = run_post(tmp_path, monkeypatch, capsys, "checkerboard", waves)
     assert float(printed["errors"]) == 0
     assert float(printed["bitline_diff_min"]) == pytest.approx(150, abs=5)
 
