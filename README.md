@@ -60,6 +60,7 @@ from the model.
 | rwl_sequencing (the project's own row) | 0 cycles | 0 at every corner | | schematic, extracted column |
 | hold_leakage (stretch) | at most 1 nA a bit | 33.7 nA, unmet | ff, 1.95 V, 85 C | schematic, extracted column |
 | checkerboard_1v3 (stretch) | 0 bits | 0 | ss, 1.3 V, 0 C | schematic, extracted column |
+| bitline_diff_min, checkerboard and march (printed, gates nothing) | | 206.4 mV (checkerboard), 276.8 mV (march, stress mode) | fs, 1.4 V, 85 C (checkerboard); tt, 1.8 V (march) | schematic, extracted column, clean-clone CI run of 662df3b, on the benches' own coarse step |
 | column_function, errors | 0 bits | 0 at every corner | | extracted column |
 | column_area (stretch) | | 1,038.7 um2 | | layout |
 | model_agreement | at most 15% | 6.7% (stress read), 4.5% at worst in normal reads | fs (stress), tt (normal) | model against extracted column |
