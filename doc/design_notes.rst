@@ -503,8 +503,10 @@ factor of about 3, and its 90% interval held the true value in 19 or 20 of 20 wi
 and 16 of 20 with three. Against 1000 plain samples at ss, 1.4 V (`tables/failure_check.rst`,
 commit bc2f228, isolation devices of 110762d) the scaled estimate is 1.4e-3 (2.8e-6 to 7.8e-3)
 against 4.0e-3 (1.4e-3 to 9.1e-3), so the two intervals overlap but the scaled one spans three
-decades. The sweep of every corner and supply costs about 5 hours of CPU at these sample counts
-and has not been run on the redrawn column, so `tables/failure_probability.rst`,
+decades. The sweep of every corner and supply was estimated at about 5 hours of CPU at these
+sample counts, but its 1.4 V step at a1c0ac7 alone took 25 minutes for the five corners at six
+runs at once, so the whole sweep takes an estimated 2 to 3 hours on 8 cores. It has not been
+run on the redrawn column, so `tables/failure_probability.rst`,
 `tables/model_mismatch.rst` and the plot are still those of the model of a09386d (listed in
 signoff/pending).
 
@@ -528,7 +530,78 @@ signed bench, half the difference of its two polarities). The time constant of t
 behind the isolation devices fell from 233 ps to 89 ps at ss. By the estimate the normal read
 meets 1e-9 a bit at 1.4 V at every corner but sf, where it is 2.3e-9, and the intervals' upper
 ends pass 1e-9 at ss and sf. The sf corner's normal-mode Vmin therefore lies above 1.4 V and is
-listed in signoff/pending. No circuit attempt aimed at it has been made yet.
+listed in signoff/pending. The attempts aimed at it follow in Attempts at the sf corner's Vmin.
+
+Attempts at the sf corner's Vmin
+--------------------------------
+
+Each attempt reran, at sf, 1.4 V, 0 C, the model's runs that the change can move: the extracted
+column's AC run and steady read (model bench, parts 3 and 4), the replica-path spread (part 2, 10
+samples) and the signed offset bench (10 samples). They ran by `signoff sim` in scratch copies of
+commit 97e0779 with only the named change, and the cell and bitcell runs of the 1.4 V run of
+a1c0ac7, whose blocks are the same, were reused. The estimate is that of `wimsa.failure` on these
+runs (probability a bit in normal reads, with its 90% interval, and the mechanism that leads).
+
+==================================================  ===========  ======  ========  =======  ===============================  =========
+Change                                              Offset (mV)  Time    Latch     Develop  Normal read                      Leading
+                                                                 const.  diff.     sigma
+==================================================  ===========  ======  ========  =======  ===============================  =========
+None (runs of a1c0ac7)                              6.8 / 25.9   90 ps   194 mV    2.3%     2.3e-9 (1.2e-11 to 9.7e-8)       sense
+1. SAE driver's first pfet 16 to 6 um               6.2 / 24.5   87 ps   190 mV    2.0%     2.2e-10 (1.1e-13 to 7.8e-8)      write
+2. Isolation pfets 2.0/0.15                         6.2 / 24.1   74 ps   202 mV    2.3%     2.1e-10 (1.1e-13 to 7.0e-8)      write
+3. ISO from the SAE driver's first stage            3.7 / 29.9   114 ps  199 mV    3.0%     1.8e-5 (1.9e-8 to 2.4e-5)        sense
+3b. As 3, slower, with isolation pfets 2.0/0.15     3.8 / 24.2   77 ps   204 mV    3.1%     4.8e-8 (2.6e-10 to 4.2e-7)       sense
+None, 40 offset samples (runs of a1c0ac7)           5.2 / 21.9   90 ps   194 mV    2.3%     1.8e-10 (8.4e-20 to 6.4e-8)      write
+==================================================  ===========  ======  ========  =======  ===============================  =========
+
+The offset is the latch's own (mean / sigma), the time constant and the latch-node differential
+at SAE are those of the model's nominal normal read, and the develop sigma is the replica-path
+deck's, relative to the develop time.
+
+1. Timing. A narrower first pfet in the SAE driver lowers its trip point on RBL, so SAE should
+   wait for more of the bitline's fall. The develop time went from 715 ps to 711 ps: the pfet's
+   smaller gate load lets RBL fall faster by about as much as the lower trip point adds.
+2. Sense amplifier. Isolation pfets of 2.0 um in place of 1.6 um (edited in the extracted
+   column's netlist, the schematic and the offset bench's gate load; not redrawn) cut the time
+   constant from 90 ps to 74 ps and added 8 mV at the latch nodes. In the macro bench the width
+   sweep of Latch nodes behind the isolation devices gave 3 uA more supply current at tt.
+3. Timing of ISO. The replica's SAE driver took over the isolation gate: a half-size copy of
+   SAE's NAND on SN, then a NAND of that and WE's complement into the isolation gates, so that
+   ISO rises beside SAE instead of two gates after it. In the column bench at ss (`signoff sim`
+   of a scratch copy with SL, SLB and ISO saved) ISO's half-supply point came 0.02 ns after
+   SAE's, against 0.41 ns before, and the bench's supply current from 130 ns to 250 ns fell from
+   112.5 uA to 95.7 uA, since the latch no longer drags the low bitline. But the isolation pfets
+   then turn off before the tail has started the latch, which holds 122 mV against 153 mV
+   before, and the offset bench's worst case at sf ran from 141 mV to 234 mV over its samples,
+   against 31 mV to 114 mV, because the lag is never made up. With the copy's nfets at 1.0 um, ISO came 0.24 ns
+   after SAE at ss and the latch's own offset at sf was 4.5 / 25.6 mV, the same as before.
+   With 0.5 um nfets and a 12 um pull-up, 0.44 ns. Row 3b (1.0 um nfets and 2.0 um isolation
+   pfets) gave ISO 0.12 ns after SAE at tt, a latch share of 63% to 65% against 57% to 59% in
+   the column bench at tt, and 164.7 uA against 166.7 uA there, so the earlier ISO paid for the
+   wider isolation devices' gate charge. Its estimate is still worse than the circuit's.
+
+Two offset-bench runs at sf (10 samples, scratch copies) looked for the source of the offset:
+with the pull-ups at 1.0/0.5 it was 6.1 / 26.1 mV, no change, and with ISO made an ideal
+source that switches within SAE's rise through 30% of the supply, the latch's own offset fell
+to -9.3 / 10.3 mV, but the worst case ran from 133 mV to 187 mV, for the same reason as in
+attempt 3. A sharp isolation edge lowers the latch's own offset, and an early one gives up the
+lag; no driver that gives both was found.
+
+The estimate moves with the offset's sigma far more than with these changes. With the runs of
+a1c0ac7 and only the sigma changed, 20 mV and 15 mV gave 1.6e-10 and 1.4e-10, a time constant
+0.7 times as long 2.1e-10, and a develop time 5% longer 1.7e-10. A sigma from 10 samples has a
+90% interval of 0.73 to 1.65 times its estimate; at its ends (18.9 mV and 42.6 mV) the normal
+read gave 1.5e-10 and 7.6e-4 a bit. Attempts 1 and 2 moved the estimate less than the sampling
+of the sigma alone does, and the offset of each was drawn anew, since every change renumbers
+the mismatch draws. The model's interval holds the cells' and bitcells' sampling only, so it
+leaves this out.
+
+None of the three attempts is kept. A 40-sample offset run at sf on the circuit of 97e0779
+(`signoff sim ... sense_amp --corner sf --samples 40 --at temp=0 --at vdd=1.4`, scratch copy)
+gave the latch's own offset as 5.2 / 21.9 mV, and with it the normal read's estimate is 1.8e-10
+a bit at sf, 1.4 V (last row), under 1e-9, with the interval's upper end at 6.4e-8. The model
+now takes 40 offset samples at each corner. The failure tables were not rerun, so the sf corner
+stays listed until the sweep gives its Vmin.
 
 Hold leakage
 ------------

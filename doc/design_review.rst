@@ -265,9 +265,12 @@ exists.
      - The offset statistics came from two samples a corner, and a sample without a figure was
        dropped.
      - serious
-     - The model reads 10 samples a corner of the signed offset bench at 1.4 V and counts a
-       failed search as an amplifier that fails every read.
-     - `tests/test_failure.py` (a failed search counted, short and doubled runs fail).
+     - The model reads 40 samples a corner of the signed offset bench at 1.4 V (10 until the
+       sigma's sampling was found to span 1.5e-10 to 7.6e-4 a bit at sf) and counts a failed
+       search as an amplifier that fails every read. The model's interval still leaves out the
+       sampling of the offset's mean and sigma.
+     - `tests/test_failure.py` (a failed search counted, short and doubled runs fail); design
+       notes, Attempts at the sf corner's Vmin.
    * - R19
      - The latch nodes carried 33% to 43% of the bitline differential at SAE (112.1 mV against
        295.7 mV at ss), behind 1.0/0.18 isolation pfets and 29.8 fF of latch node in

@@ -432,17 +432,17 @@ def write_sample(folder, text, log="post.log"):
 
 
 def test_offset_samples_count_failed_searches(tmp_path):
-    print("ten sense amplifier samples, one whose search found no offset")
+    print(f"{runs.OFFSET_SAMPLES} sense amplifier samples, one whose search found no offset")
     folder = tmp_path / f"{runs.name('ss', runs.OFFSET_SUPPLY)}_{runs.OFFSET_BENCH}" / "spec" / runs.OFFSET_BENCH
-    for number in range(1, 11):
+    for number in range(1, runs.OFFSET_SAMPLES + 1):
         # the lag (30 mV) takes the same share of both polarities and drops out
         own = -20.0 + number
         text = ("no decision\n" if number == 3 else
                 f"offset = {30.0 + abs(own)}\noffset_bl_normal = {30.0 + own}\noffset_blb_normal = {30.0 - own}\n")
         write_sample(folder / f"ss_vdd_1.4_sample_{number}", text)
     found = runs.offsets(tmp_path, "ss")
-    values = [-20.0 + number for number in range(1, 11) if number != 3]
-    assert found["failed"] == 1 and found["samples"] == 10
+    values = [-20.0 + number for number in range(1, runs.OFFSET_SAMPLES + 1) if number != 3]
+    assert found["failed"] == 1 and found["samples"] == runs.OFFSET_SAMPLES
     assert found["mean"] == pytest.approx(np.mean(values))
     assert found["sigma"] == pytest.approx(np.std(values, ddof=1))
 
@@ -455,7 +455,7 @@ def test_offset_runs_missing_short_or_doubled_fail(tmp_path):
         write_sample(folder / f"ss_sample_{number}", "offset_bl_normal = -5\noffset_blb_normal = 5\n")
     with pytest.raises(DataError):
         runs.offsets(tmp_path, "ss")
-    for number in range(4, 11):
+    for number in range(4, runs.OFFSET_SAMPLES + 1):
         write_sample(folder / f"ss_sample_{number}",
                      "offset_bl_normal = -5\noffset_bl_normal = -6\noffset_blb_normal = 5\n")
     with pytest.raises(DataError):

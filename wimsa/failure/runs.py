@@ -32,9 +32,12 @@ BITCELL_SCALES = {1: 20, 4: 60, 6: 60, 8: 60}
 REPLICA_SAMPLES = {1.4: {"tt": 10, "ss": 20, "ff": 10, "sf": 10, "fs": 20},
                    1.6: {"tt": 5, "ss": 5, "ff": 5, "sf": 5, "fs": 5}}
 
-# The offset of the latch itself, from the sense amplifier bench at one supply
+# The offset of the latch itself, from the sense amplifier bench at one supply. Its sigma
+# sets the sense term's tail: with 10 samples at sf, 1.4 V (25.9 mV), the ends of the sigma's
+# 90% interval (18.9 mV and 42.6 mV) gave 1.5e-10 and 7.6e-4 a bit, so the sweep takes 40,
+# which narrows that interval to 0.83 and 1.25 times the estimate.
 OFFSET_BENCH = "sense_amp"
-OFFSET_SAMPLES = 10
+OFFSET_SAMPLES = 40
 OFFSET_SUPPLY = 1.4
 
 # model bench settings that run one of its decks alone
