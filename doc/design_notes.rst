@@ -925,3 +925,9 @@ offset bench (40 samples of 26 s to 29 s of CPU at ss, about 19 minutes, less th
 earlier PWL bench, which was not measured here) and takes about 5 minutes out of the bitcell
 bench (0.37 s a run over about 840 runs). The last landing's CI took 108
 minutes on another host, and hosts differ about twofold, so the two wall times do not compare.
+
+The clean-clone CI of de90270, whose circuit and benches are those of 40acb5c and which takes 40
+offset samples a corner in the failure model (outside CI), ran the same way and exited 0 with
+SIGNOFF PASS for both configurations and 275 tests passed, in 60.2 minutes of wall time and 251
+minutes of user CPU, with 4.36 GB at most in one process. The spec group of `signoff/wimsa.toml`
+took 47 minutes and its faults check 9.5 minutes.
