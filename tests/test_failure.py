@@ -549,3 +549,33 @@ def test_finished_run_is_reused_only_with_all_its_samples(tmp_path):
     Path(f"{folder}.log").write_text("Traceback (most recent call last):\nNot a sign-off.\n")
     assert not runs.finished(folder, "model", 2)
     assert not runs.finished(tmp_path / "absent", "model", 0)
+
+
+def fake_collect_inputs(monkeypatch, failing=None):
+    """Runs of two corners at two supplies each, whose condition is named by its corner and supply."""
+    monkeypatch.setattr(runs, "supplies_run", lambda out, corner: [1.8, 1.4])
+    monkeypatch.setattr(sweep, "corner_spreads", lambda out, corner, supplies: ({}, []))
+    monkeypatch.setattr(runs, "offsets", lambda out, corner: {"mean": 0.0, "sigma": 1.0, "samples": 40, "failed": 0})
+
+    def condition(out, corner, supply, replica, offset):
+        if (corner, supply) == failing:
+            raise DataError(f"{corner} at {supply} V: garbled run")
+        return {"corner": corner, "supply": supply}
+    monkeypatch.setattr(sweep, "condition", condition)
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_collect_keeps_the_order_of_corners_and_supplies(tmp_path, monkeypatch, workers):
+    print(f"four conditions estimated by {workers} workers")
+    fake_collect_inputs(monkeypatch)
+    records, notes = sweep.collect(tmp_path, ["ss", "sf"], workers)
+    assert [(record["corner"], record["supply"]) for record in records] == [
+        ("ss", 1.8), ("ss", 1.4), ("sf", 1.8), ("sf", 1.4)]
+    assert notes == []
+
+
+def test_collect_fails_when_a_worker_fails(tmp_path, monkeypatch):
+    print("one of four conditions raises in its worker")
+    fake_collect_inputs(monkeypatch, failing=("sf", 1.4))
+    with pytest.raises(DataError, match="garbled"):
+        sweep.collect(tmp_path, ["ss", "sf"], 3)

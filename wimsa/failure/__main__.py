@@ -36,7 +36,7 @@ def main():
                              arguments.j, True, runs.offsets(arguments.out, corner))
 
         print("collecting the runs", file=sys.stderr)
-        records, notes = sweep.collect(arguments.out, arguments.corners)
+        records, notes = sweep.collect(arguments.out, arguments.corners, arguments.j)
     except DataError as error:
         raise SystemExit(f"failure probability: {error}")
 

@@ -1,6 +1,7 @@
 """Failure probability of each corner and supply"""
 
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -122,9 +123,19 @@ def extend(out, config, corner, supplies, temp, workers, reuse, offset):
         supplies = supplies + [below]
 
 
-def collect(out, corners):
-    """Records of every corner and supply run, and notes on the runs left out."""
-    records, notes = [], []
+def estimate(task):
+    out, corner, supply, replica, offset = task
+    print(f"{corner}, {supply:.2f} V: estimating", file=sys.stderr, flush=True)
+    return condition(out, corner, supply, replica, offset)
+
+
+def collect(out, corners, workers=1):
+    """Records of every corner and supply run, in that order, and notes on the runs left out.
+
+    Each condition's estimate takes about a minute and depends on its own runs only, so
+    workers estimate them side by side.
+    """
+    notes, tasks = [], []
     for corner in corners:
         supplies = runs.supplies_run(out, corner)
         if not supplies:
@@ -134,8 +145,9 @@ def collect(out, corners):
         for note in found_notes:
             print(f"{corner}: {note}", file=sys.stderr)
             notes.append(f"At {corner}, {note}.")
-        for supply in supplies:
-            print(f"{corner}, {supply:.2f} V: estimating", file=sys.stderr, flush=True)
-            records.append(condition(out, corner, supply, replica, offset))
-    return records, notes
+        tasks += [(out, corner, supply, replica, offset) for supply in supplies]
+    if workers <= 1:
+        return [estimate(task) for task in tasks], notes
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(estimate, tasks)), notes
 
