@@ -7,9 +7,11 @@ Its 9T cell adds a read stack beside each storage pull-down, which holds the rea
 1.4 V under mismatch. A stress-read mode (TM_STRESS) reads each cell at its 6T ratio so that a
 tester can screen weak cells, and a March C- self-test runs in either mode. The macro is
 specified from 1.4 V to 1.95 V and from 0 C to 85 C at 50 MHz, with one supply. Every bench
-of the sign-off reads its pattern without a wrong bit over that range, but the failure model
-below puts the normal-mode Vmin above 1.4 V, so at the low end of the range the bit failure
-rate is not yet shown to be below 1e-9 (listed as open in signoff/pending).
+of the sign-off reads its pattern without a wrong bit over that range. The failure model below
+estimates the normal-mode bit failure rate at or below 1e-9 from 1.26 V up at every corner but
+ff, where its bound for the write term at 1.95 V, 85 C is 5.6e-9, and the upper ends of its
+intervals pass 1e-9 at ss, ff and sf, so a rate below 1e-9 over the whole range is not shown
+(listed as open in signoff/pending).
 
 Every figure below names its run and says whether it comes from the schematic, from the
 extracted layout of the drawn column, or from the model. Unless a figure says otherwise, it
@@ -311,95 +313,75 @@ made again.
 Failure probability and Vmin
 ----------------------------
 
-The model gives the probability that one bit fails against supply, from 1.3 V to 1.95 V at
-every corner, in normal and stress reads (`make failure-probability` at commit a09386d, model,
-`tables/failure_probability.rst`). A bit fails by a read upset, a failed write or a sense
-amplifier whose offset opposes and exceeds the bit's differential at SAE. The differential
-spreads by two draws: each cell's read current (a bit draw, 20 one-cell samples) and the
-replica path's develop time (a macro draw, 10 to 20 samples). The offset comes from the
-read-path offset bench (2 samples a corner at 1.4 V), whose mean is -24 mV to -144 mV and
-whose pooled sigma is 15.1 mV. The per-bit probability is averaged over the macro draw, and
-a macro fails when any of its 256 bits fails. Vmin is the lowest supply from which the
-probability stays at or below 1e-9 a bit.
+The model gives the probability that one bit fails against supply at every corner, in normal
+and stress reads (`make failure-probability`, model, `tables/failure_probability.rst`, runs of
+de90270 and of a1c0ac7, whose blocks, benches and layout are the same). A bit fails by a read
+upset, a failed write, or a read whose latch-node differential at SAE lies below the sense
+amplifier's own offset. The model integrates the bitline and the latch node behind its isolation
+device through each read, with the extracted column's capacitance and isolation path. The cell's
+read current, the SNM and the write margin come from scaled-sigma sampling of one-cell and
+bitcell runs (schematic cell), the latch's own offset from 40 samples a corner of the signed
+offset bench at 1.4 V, and the develop time's spread from 10 to 20 replica-path samples, averaged
+over as a macro draw. Vmin is the lowest supply from which the probability stays at or below
+1e-9 a bit, from the estimate and from the upper end of its 90% interval.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Vmin, normal read
+     - Upper end
      - Vmin, stress read
+     - Upper end
    * - tt
-     - 1.81 V
-     - above 1.95 V (2.6e-8 a bit at 1.95 V)
+     - 1.10 V
+     - 1.10 V
+     - 1.24 V
+     - 1.34 V
    * - ss
-     - 1.80 V
-     - above 1.95 V (5.9e-9 a bit at 1.95 V)
+     - 1.20 V
+     - 1.78 V
+     - 1.57 V
+     - above 1.95 V
    * - ff
-     - 1.71 V
-     - 1.75 V
+     - above 1.95 V (5.6e-9 at 1.95 V)
+     - above 1.95 V
+     - above 1.95 V (1.1e-8 at 1.95 V)
+     - above 1.95 V
    * - sf
-     - above 1.95 V (3.0e-7 a bit at 1.95 V)
-     - above 1.95 V (1.7e-5 a bit at 1.95 V)
+     - 1.26 V
+     - above 1.95 V
+     - above 1.95 V (7.1e-5 at 1.95 V)
+     - above 1.95 V
    * - fs
-     - 1.53 V
-     - 1.72 V
+     - 1.10 V
+     - 1.10 V
+     - 1.34 V
+     - above 1.95 V
 
-The sense term sets every Vmin. At ss, 1.4 V the model gives 1.8e-5 a bit in normal reads
-(0.46% of macros) and 2.8e-4 in stress reads (6.2%). These tails rest on Gaussian fits of 20
-samples and, for the offset, of 2 samples a corner, and the offset bench's spread already holds
-part of the cell current's spread through the isolation devices' lag, which the differential's
-bit draw counts again, so the figures lean to the pessimistic side. Against the column bench's
-20 mismatch samples the model's lowest differential reads 6% to 32% high
-(`tables/model_mismatch.rst`), so the differential's spread is not overstated. The column bench
-read no wrong bit in the 80 mismatch samples of `tables/mismatch.rst`. A first sweep of the same
-bench, before its row loads and step limit were mended, read 8 wrong bits (design notes), and
-these samples are too few to show a rate near 1e-9.
+At 1.4 V the normal read's estimate is 1.8e-11 a bit at ss (to 3.1e-9) and 1.8e-10 at sf (to
+6.4e-8), where the sense term or the write term leads. At ff it is 1.3e-10 or less up to 1.8 V,
+but at 1.95 V, 85 C the write margin's failures are too few for a fit, and the model takes their
+planar bound, 5.6e-9, as the estimate. The interval holds the sampling of the cells and bitcells
+only; the offset's mean and sigma come from 40 samples and are taken as known, and with the 10
+samples used before, the ends of the sigma's own interval moved the sf figure at 1.4 V from
+1.5e-10 to 7.6e-4 (design notes, Attempts at the sf corner's Vmin). Stress reads fail more often:
+they are the screen's test condition, not a mode for use. The column bench read no wrong bit in
+the 80 mismatch samples of `tables/mismatch.rst`. A first sweep of the same bench, before its row
+loads and step limit were mended, read 8 wrong bits (design notes), and these samples are too
+few to show a rate near 1e-9.
 
 .. image:: failure_probability.png
 
 Stress-mode screen
 ~~~~~~~~~~~~~~~~~~
 
-You screen weak cells with the March C- self-test in stress mode (TM_STRESS high, so every cell
-reads at its 6T ratio) at 1.95 V. That is the lowest supply of the model's sweep at which the
-screen rejects at most 1% of good macros at every corner. A bit is weak when its normal-mode read
-SNM at 1.4 V is below 120 mV, and a weak macro holds at least one weak bit. The march rejects a
-bit whose stress-mode SNM is below zero or that fails a stress read otherwise. The fractions
-come from the model of commit a09386d, with the normal and stress SNM of each bitcell sample
-taken as a correlated Gaussian pair over 20 samples. A weak bit lies far in the tail of that
-fit, so the fraction caught is an extrapolation.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - SNM correlation
-     - Weak macros
-     - Good macros rejected at 1.95 V
-     - Weak macros caught at 1.95 V
-   * - tt
-     - 0.94
-     - below 1e-30
-     - 6.6e-6
-     - 1
-   * - ss
-     - 0.92
-     - below 1e-30
-     - 1.5e-6
-     - 0.998
-   * - ff
-     - 0.96
-     - below 1e-30
-     - 2.1e-9
-     - 1
-   * - sf
-     - 0.94
-     - below 1e-30
-     - 4.4e-3
-     - 0.999
-   * - fs
-     - 0.89
-     - below 1e-30
-     - 2.3e-9
-     - 1
+The March C- self-test in stress mode (TM_STRESS high, so every cell reads at its 6T ratio) is
+meant to screen weak cells: bits whose normal-mode read SNM at 1.4 V lies below 120 mV. By the
+model (runs of de90270, `python3 -m wimsa.failure`), no supply of its sweep keeps the share of
+good macros that such a screen rejects at or below 1% at every corner. At sf the stress read
+fails 7.1e-5 a bit at 1.95 V, through the sense term, so 1.8% of macros fail a stress-mode
+march there; at the other corners the stress read's macro failure at 1.95 V is 2.9e-6 (ff) or
+less. A stress-mode march at 1.95 V therefore rejects good macros from sf material at about
+that rate (listed as open in signoff/pending).
 

@@ -500,15 +500,14 @@ Sample n has seed n at every scale, so the scaled samples are the same draws tim
 
 For a plane at 4 sigma with 1000 samples a scale, 20 repeats of the estimator scattered by a
 factor of about 3, and its 90% interval held the true value in 19 or 20 of 20 with four scales
-and 16 of 20 with three. Against 1000 plain samples at ss, 1.4 V (`tables/failure_check.rst`,
-commit bc2f228, isolation devices of 110762d) the scaled estimate is 1.4e-3 (2.8e-6 to 7.8e-3)
-against 4.0e-3 (1.4e-3 to 9.1e-3), so the two intervals overlap but the scaled one spans three
+and 16 of 20 with three. Against 1000 plain samples at ss, 1.4 V (commit bc2f228, isolation devices of 110762d) the
+scaled estimate was 1.4e-3 (2.8e-6 to 7.8e-3) against 4.0e-3 (1.4e-3 to 9.1e-3); on the redrawn
+column (`tables/failure_check.rst`, runs of de90270) it is 1.36e-3 (2.75e-6 to 7.81e-3) against
+4.0e-3 (1.37e-3 to 9.13e-3), so the two intervals overlap but the scaled one spans three
 decades. The sweep of every corner and supply was estimated at about 5 hours of CPU at these
 sample counts, but its 1.4 V step at a1c0ac7 alone took 25 minutes for the five corners at six
-runs at once, so the whole sweep takes an estimated 2 to 3 hours on 8 cores. It has not been
-run on the redrawn column, so `tables/failure_probability.rst`,
-`tables/model_mismatch.rst` and the plot are still those of the model of a09386d (listed in
-signoff/pending).
+runs at once, so the whole sweep takes an estimated 2 to 3 hours on 8 cores. The sweep was then
+run on the redrawn column (see the end of Attempts at the sf corner's Vmin).
 
 On the redrawn column the model ran at 1.4 V only (`python3 -m wimsa.failure` with
 `--supplies 1.4` at commit a1c0ac7, runs outside the repository, the sweep's step below 1.4 V
@@ -600,8 +599,32 @@ None of the three attempts is kept. A 40-sample offset run at sf on the circuit 
 (`signoff sim ... sense_amp --corner sf --samples 40 --at temp=0 --at vdd=1.4`, scratch copy)
 gave the latch's own offset as 5.2 / 21.9 mV, and with it the normal read's estimate is 1.8e-10
 a bit at sf, 1.4 V (last row), under 1e-9, with the interval's upper end at 6.4e-8. The model
-now takes 40 offset samples at each corner. The failure tables were not rerun, so the sf corner
-stays listed until the sweep gives its Vmin.
+now takes 40 offset samples at each corner.
+
+The sweep (`python3 -m wimsa.failure` as `make failure-probability` runs it, 7 runs at once, on
+the tree of de90270) then ran every corner and supply. Its 1.4 V runs but the offset runs, and
+tt's runs at 1.3 V and 1.2 V, were those of a1c0ac7, whose blocks, benches and layout are the
+same, kept by `--reuse`. The runs took about 95 minutes of wall time on 8 cores beside the 1000-sample
+check, and the estimates, once side by side on 8 workers, 8 minutes. The normal read's Vmin by
+the estimate (`tables/failure_probability.rst`):
+
+======  ==================  ===========================  =========================================
+Corner  Vmin, normal read   Upper end of the interval    Note
+======  ==================  ===========================  =========================================
+tt      1.10 V              1.10 V                       a block fails at 1.0 V
+ss      1.20 V              1.78 V                       a block fails at 1.1 V
+ff      above 1.95 V        above 1.95 V                 5.6e-9 at 1.95 V, the write term's bound
+sf      1.26 V              above 1.95 V                 1.8e-10 at 1.4 V (to 6.4e-8)
+fs      1.10 V              1.10 V                       a block fails at 1.0 V
+======  ==================  ===========================  =========================================
+
+At sf the estimate meets 1e-9 from 1.26 V up. At ff it stays at or below 1.3e-10 up to 1.8 V,
+but at 1.95 V, 85 C the write term's failures are too few for a fit and its planar bound, 5.6e-9,
+is taken as the estimate, so the Vmin reads above 1.95 V. The interval's upper end passes 1e-9
+at ss up to 1.78 V, and at ff and sf up to 1.95 V, and the interval leaves out the offsets'
+sampling. These stay listed in signoff/pending. The screen table first chose 1.0 V, which only ff
+reached, so the screen now takes only supplies that every corner reached, and then finds none
+(listed in signoff/pending as stress_screen).
 
 Hold leakage
 ------------

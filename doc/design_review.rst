@@ -257,10 +257,11 @@ exists.
        carried to 6 sigma.
      - serious
      - Scaled-sigma sampling through the kit's mismatch_factor with a bootstrap interval and a
-       planar bound, checked against 1000 plain samples. The sweep has not been rerun on the
-       redrawn column.
+       planar bound, checked against 1000 plain samples. The sweep of the redrawn column gives
+       normal-mode Vmin from 1.10 V to 1.26 V by the estimate at every corner but ff (above
+       1.95 V, a bound of the write term at 1.95 V).
      - `tests/test_failure.py` (known tails); `tables/failure_check.rst`; listed in
-       signoff/pending as failure_tables.
+       signoff/pending as vmin_normal.
    * - R18
      - The offset statistics came from two samples a corner, and a sample without a figure was
        dropped.

@@ -579,3 +579,13 @@ def test_collect_fails_when_a_worker_fails(tmp_path, monkeypatch):
     fake_collect_inputs(monkeypatch, failing=("sf", 1.4))
     with pytest.raises(DataError, match="garbled"):
         sweep.collect(tmp_path, ["ss", "sf"], 3)
+
+
+def test_screen_supply_needs_every_corner():
+    print("a supply that only one corner reached is not a screen supply")
+    table = {1.95: {"tt": (0.0, 1e-4, 1.0, 0.9), "ss": (0.0, 2e-3, 1.0, 0.9)},
+             1.8: {"tt": (0.0, 5e-3, 1.0, 0.9), "ss": (0.0, 5e-3, 1.0, 0.9)},
+             1.0: {"tt": (0.0, 1e-5, 1.0, 0.9)}}
+    shares = tables.every_corner(table)
+    assert sorted(shares) == [1.8, 1.95]
+    assert screen.screen_supply(shares) == 1.8

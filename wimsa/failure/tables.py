@@ -209,9 +209,20 @@ def screen_rows(records):
     return table
 
 
+def every_corner(table):
+    """Shares of good macros rejected at the supplies that every corner of the table reached.
+
+    A supply below another corner's lowest working one would otherwise be judged on the
+    corners that still work there.
+    """
+    corners = {corner for entries in table.values() for corner in entries}
+    return {supply: [entry[1] for entry in entries.values()] for supply, entries in table.items()
+            if set(entries) == corners}
+
+
 def screen_text(records, label):
     table = screen_rows(records)
-    chosen = screen.screen_supply({supply: [entry[1] for entry in corners.values()] for supply, corners in table.items()})
+    chosen = screen.screen_supply(every_corner(table))
     if chosen is None:
         return "No supply of the sweep keeps the share of good macros that the screen rejects at or below 1%.\n"
     rows = []
