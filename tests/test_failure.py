@@ -368,7 +368,8 @@ def test_screen_of_fully_correlated_margins_is_exact():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_screen_supply_in_both_orders(order):
-    rejections = dict(list({1.4: [1e-6, 2e-3], 1.2: [5e-3, 2e-3], 1.1: [0.02, 1e-3], 1.3: [1e-5, 1e-4]}.items())[::order])
+    shares = {1.4: [1e-6, 2e-3], 1.2: [5e-3, 2e-3], 1.1: [0.02, 1e-3], 1.3: [1e-5, 1e-4]}
+    rejections = dict(list({supply: dict(zip(("tt", "ss"), pair)) for supply, pair in shares.items()}.items())[::order])
     assert screen.screen_supply(rejections) == 1.2
 
 
@@ -583,9 +584,5 @@ def test_collect_fails_when_a_worker_fails(tmp_path, monkeypatch):
 
 def test_screen_supply_needs_every_corner():
     print("a supply that only one corner reached is not a screen supply")
-    table = {1.95: {"tt": (0.0, 1e-4, 1.0, 0.9), "ss": (0.0, 2e-3, 1.0, 0.9)},
-             1.8: {"tt": (0.0, 5e-3, 1.0, 0.9), "ss": (0.0, 5e-3, 1.0, 0.9)},
-             1.0: {"tt": (0.0, 1e-5, 1.0, 0.9)}}
-    shares = tables.every_corner(table)
-    assert sorted(shares) == [1.8, 1.95]
-    assert screen.screen_supply(shares) == 1.8
+    rejections = {1.95: {"tt": 1e-4, "ss": 2e-3}, 1.8: {"tt": 5e-3, "ss": 5e-3}, 1.0: {"tt": 1e-5}}
+    assert screen.screen_supply(rejections) == 1.8

@@ -97,7 +97,11 @@ def stress_screen(normal, stress, correlation, threshold=WEAK_SNM, other=0.0, bi
 def screen_supply(rejections, limit=SCREEN_REJECT):
     """Lowest supply at which every corner's share of good macros rejected stays at or below limit.
 
-    rejections maps each supply to the shares of its corners. Returns None if no supply does.
+    rejections maps each supply to {corner: share}. A supply that some corner of the sweep did
+    not reach is not judged, since the corners still working there would speak for all.
+    Returns None if no supply does.
     """
-    meeting = [supply for supply, shares in rejections.items() if shares and max(shares) <= limit]
+    corners = {corner for shares in rejections.values() for corner in shares}
+    meeting = [supply for supply, shares in rejections.items()
+               if shares and set(shares) == corners and max(shares.values()) <= limit]
     return min(meeting) if meeting else None

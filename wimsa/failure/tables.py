@@ -209,20 +209,10 @@ def screen_rows(records):
     return table
 
 
-def every_corner(table):
-    """Shares of good macros rejected at the supplies that every corner of the table reached.
-
-    A supply below another corner's lowest working one would otherwise be judged on the
-    corners that still work there.
-    """
-    corners = {corner for entries in table.values() for corner in entries}
-    return {supply: [entry[1] for entry in entries.values()] for supply, entries in table.items()
-            if set(entries) == corners}
-
-
 def screen_text(records, label):
     table = screen_rows(records)
-    chosen = screen.screen_supply(every_corner(table))
+    chosen = screen.screen_supply({supply: {corner: entry[1] for corner, entry in corners.items()}
+                                   for supply, corners in table.items()})
     if chosen is None:
         return "No supply of the sweep keeps the share of good macros that the screen rejects at or below 1%.\n"
     rows = []
