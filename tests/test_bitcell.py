@@ -74,3 +74,11 @@ def test_each_figure_keeps_the_snms_of_a_cell_that_cannot_be_written(tmp_path):
     assert found["read_snm"] == pytest.approx(500, abs=2)
     assert found["stress_snm"] == pytest.approx(700, abs=2)
     assert isinstance(found["write_margin"], DataError)
+
+
+def test_write_side_that_holds_its_state_before_the_ramp_leaves_the_other(tmp_path):
+    print("bitcell run whose cell sits in the BLB-side write's state before that ramp starts")
+    run_folder(tmp_path)
+    write_sweep(tmp_path, "blb", 2.0)
+    found = bitcell.each_figure(tmp_path)
+    assert found["write_margin"] == pytest.approx(450, abs=2)

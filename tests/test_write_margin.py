@@ -5,7 +5,7 @@ import pytest
 
 from synthetic import falling_write, write_sweep
 from wimsa.data import DataError
-from wimsa.write_margin import flip_level, level_from_file, worst_side
+from wimsa.write_margin import WrittenBeforeRamp, flip_level, level_from_file, side_levels, worst_side
 
 
 # known answers
@@ -25,9 +25,47 @@ def test_first_flip_counts_not_a_later_one():
 
 
 def test_swapped_nodes_are_rejected():
+    # swapped nodes look like a cell that holds the written state already, which
+    # flip_level leaves to side_levels
+    bitline, falling, rising = falling_write(0.35)
+    with pytest.raises(WrittenBeforeRamp):
+        flip_level(bitline, rising, falling, "test")
+
+
+def test_cell_between_its_states_is_rejected():
     bitline, falling, rising = falling_write(0.35)
     with pytest.raises(DataError, match="does not start in the state"):
-        flip_level(bitline, rising, falling, "test")
+        flip_level(bitline, np.full_like(bitline, 0.7), np.full_like(bitline, 0.7), "test")
+
+
+def written_before_ramp(supply=1.4):
+    """A ramp whose cell already holds the written state when the bitline starts to fall."""
+    bitline, falling, rising = falling_write(0.5, supply)
+    return bitline, np.zeros_like(bitline), np.full_like(bitline, supply)
+
+
+def test_cell_written_before_its_ramp_is_told_apart():
+    with pytest.raises(WrittenBeforeRamp, match="before its bitline falls"):
+        flip_level(*written_before_ramp(), "test")
+
+
+@pytest.mark.parametrize("early", ["bl", "blb"])
+def test_side_written_before_its_ramp_takes_the_supply(early):
+    other = "blb" if early == "bl" else "bl"
+    sides = {early: (*written_before_ramp(), early), other: (*falling_write(0.38), other)}
+    levels = side_levels(sides)
+    assert levels[early] == pytest.approx(1.4)
+    assert worst_side(levels) == (other, pytest.approx(0.38, abs=0.001))
+
+
+def test_every_side_written_before_its_ramp_fails():
+    with pytest.raises(DataError, match="every side holds its written state"):
+        side_levels({"bl": (*written_before_ramp(), "bl"), "blb": (*written_before_ramp(), "blb")})
+
+
+def test_side_written_before_its_ramp_beside_one_that_never_flips_fails():
+    with pytest.raises(DataError, match="never flipped"):
+        side_levels({"bl": (*written_before_ramp(), "bl"), "blb": (*falling_write(-1.0), "blb")})
 
 
 # worst-case pick in both orders

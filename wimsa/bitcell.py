@@ -6,7 +6,7 @@ from pathlib import Path
 
 from wimsa.butterfly import snm_from_files
 from wimsa.data import DataError
-from wimsa.write_margin import level_from_file, worst_side
+from wimsa.write_margin import side_levels, sweep_from_file, worst_side
 
 
 def half_files(folder, prefix):
@@ -20,10 +20,10 @@ def steps(folder):
 
     # read each write side from the state that its write flips
     def write():
-        levels = {
-            "bl": level_from_file(folder / "write_bl.dat", "v(bl)", "v(xcell.q)", "v(xcell.qb)"),
-            "blb": level_from_file(folder / "write_blb.dat", "v(blb)", "v(xcell.qb)", "v(xcell.q)"),
-        }
+        levels = side_levels({
+            "bl": sweep_from_file(folder / "write_bl.dat", "v(bl)", "v(xcell.q)", "v(xcell.qb)"),
+            "blb": sweep_from_file(folder / "write_blb.dat", "v(blb)", "v(xcell.qb)", "v(xcell.q)"),
+        })
         return 1000 * worst_side(levels)[1]
 
     return {

@@ -8,6 +8,15 @@ from wimsa.data import DataError, read_columns
 RISE_TOLERANCE = 0.02
 
 
+class WrittenBeforeRamp(DataError):
+    """The cell sits in the state that the write sets when its ramp starts.
+
+    Between the set pulse and the ramp both bitlines are at the supply with the word
+    line high. A cell whose stress butterfly keeps one state only falls into it there, so
+    the write towards that state needs no fall of the bitline at all.
+    """
+
+
 def flip_level(bitline, falling_node, rising_node, label):
     """Return the bitline level in volts at which the cell flips.
 
@@ -30,6 +39,8 @@ def flip_level(bitline, falling_node, rising_node, label):
         raise DataError(f"{label}: bitline is not falling, rises {1000 * rise:.1f} mV")
 
     difference = falling_node - rising_node
+    if difference[0] <= -0.3 * bitline[0]:
+        raise WrittenBeforeRamp(f"{label}: cell holds the written state before its bitline falls")
     if difference[0] < 0.3 * bitline[0]:
         raise DataError(f"{label}: cell does not start in the state that the write flips")
 
@@ -42,6 +53,25 @@ def flip_level(bitline, falling_node, rising_node, label):
     return float(bitline[before] + share * (bitline[after] - bitline[before]))
 
 
+def side_levels(sides):
+    """Flip level of each write side, from {side: (bitline, falling_node, rising_node, label)}.
+
+    A side whose cell already holds the written state when its ramp starts takes the
+    bitline's first level, the supply: that write succeeds with no fall. That stands only
+    when another side flipped under its ramp, which shows that the set pulse of the
+    first side's ramp, a full-swing write in that direction, could write the cell.
+    """
+    levels, before = {}, {}
+    for side, (bitline, falling_node, rising_node, label) in sides.items():
+        try:
+            levels[side] = flip_level(bitline, falling_node, rising_node, label)
+        except WrittenBeforeRamp:
+            before[side] = float(np.asarray(bitline, dtype=float)[0])
+    if before and not levels:
+        raise DataError(f"{', '.join(before)}: every side holds its written state before its ramp")
+    return levels | before
+
+
 def worst_side(levels):
     """Return the name and level of the side that is harder to write."""
     if not levels:
@@ -50,7 +80,12 @@ def worst_side(levels):
     return side, levels[side]
 
 
+def sweep_from_file(path, bitline, falling_node, rising_node):
+    """The bitline and the two storage nodes of one write sweep file, and its label."""
+    columns = read_columns(path, [bitline, falling_node, rising_node])
+    return columns[bitline], columns[falling_node], columns[rising_node], str(path)
+
+
 def level_from_file(path, bitline, falling_node, rising_node):
     """Return the flip level in volts of one write sweep file."""
-    columns = read_columns(path, [bitline, falling_node, rising_node])
-    return flip_level(columns[bitline], columns[falling_node], columns[rising_node], str(path))
+    return flip_level(*sweep_from_file(path, bitline, falling_node, rising_node))
