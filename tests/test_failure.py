@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from synthetic import step_inverter, write_butterfly, write_sweep
 from wimsa import model
 from wimsa.data import DataError
 from wimsa.failure import lag, probability, runs, screen, sweep, tables, tails
@@ -461,6 +462,31 @@ def test_offset_runs_missing_short_or_doubled_fail(tmp_path):
                      "offset_bl_normal = -5\noffset_bl_normal = -6\noffset_blb_normal = 5\n")
     with pytest.raises(DataError):
         runs.offsets(tmp_path, "ss")
+
+
+def test_bitcell_margins_come_from_each_samples_curves(tmp_path, monkeypatch):
+    print("bitcell samples at four scales: one written before its ramp, one without a BLB-side file")
+    monkeypatch.setattr(runs, "BITCELL_SCALES", {1: 3, 4: 3, 6: 3, 8: 3})
+    base = tmp_path / f"{runs.name('ss', 1.4)}_bitcell"
+    for scale, count in runs.BITCELL_SCALES.items():
+        for number in range(1, count + 1):
+            folder = Path(f"{base}_{runs.scale_name(scale)}") / "spec" / "model" / f"ss_sample_{number}"
+            folder.mkdir(parents=True)
+            write_butterfly(folder, "butterfly_read", step_inverter(0.5), step_inverter(0.8))
+            write_butterfly(folder, "butterfly_stress", step_inverter(0.9), step_inverter(1.1))
+            write_sweep(folder, "bl", 0.45)
+            write_sweep(folder, "blb", 2.0 if number == 2 else 0.30)
+            if number == 3:
+                (folder / "write_blb.dat").unlink()
+            # a printed figure that the model must not take
+            (folder / "post.log").write_text("write_margin = -1\n")
+    found = runs.margins(tmp_path, "ss", 1.4)
+    assert sorted(found) == ["read_snm", "stress_snm", "write_margin"]
+    for scale, count in runs.BITCELL_SCALES.items():
+        write = found["write_margin"][scale]
+        assert len(write) == count and write[2] is None
+        assert write[0] == pytest.approx(300, abs=2) and write[1] == pytest.approx(450, abs=2)
+        assert all(value == pytest.approx(500, abs=2) for value in found["read_snm"][scale])
 
 
 @pytest.mark.parametrize("polarities", [(12.0, 4.0), (4.0, 12.0)])

@@ -49,6 +49,24 @@ def test_cell_written_before_its_ramp_is_told_apart():
         flip_level(*written_before_ramp(), "test")
 
 
+def test_cell_still_drifting_into_the_written_state_is_told_apart():
+    # between its states at the ramp's start, in the written state 2% of the way down
+    bitline, falling, rising = falling_write(0.5)
+    drift = np.clip((bitline[0] - bitline) / (0.02 * bitline[0]), 0, 1)
+    falling, rising = 0.7 * (1 - drift), 0.7 + 0.7 * drift
+    with pytest.raises(WrittenBeforeRamp):
+        flip_level(bitline, falling, rising, "test")
+
+
+def test_cell_that_leaves_its_start_late_is_rejected():
+    # between its states at the ramp's start, in the written state only 20% of the way down
+    bitline, falling, rising = falling_write(0.5)
+    drift = np.clip((bitline[0] - bitline) / (0.2 * bitline[0]), 0, 1)
+    falling, rising = 0.7 * (1 - drift), 0.7 + 0.7 * drift
+    with pytest.raises(DataError, match="does not start in the state"):
+        flip_level(bitline, falling, rising, "test")
+
+
 @pytest.mark.parametrize("early", ["bl", "blb"])
 def test_side_written_before_its_ramp_takes_the_supply(early):
     other = "blb" if early == "bl" else "bl"

@@ -7,9 +7,15 @@ from wimsa.data import DataError, read_columns
 # A ramp may step back up by this share of its span before it is rejected.
 RISE_TOLERANCE = 0.02
 
+# A cell with a stress SNM just below zero drifts into its one state slowly, and at
+# tt, 1.4 V, scale 4 was still between its states when the ramp began. A cell that
+# reaches the written state before its bitline has fallen by this share was written
+# before the ramp.
+EARLY_FALL = 0.05
+
 
 class WrittenBeforeRamp(DataError):
-    """The cell sits in the state that the write sets when its ramp starts.
+    """The cell takes the state that the write sets before its ramp has begun.
 
     Between the set pulse and the ramp both bitlines are at the supply with the word
     line high. A cell whose stress butterfly keeps one state only falls into it there, so
@@ -39,9 +45,10 @@ def flip_level(bitline, falling_node, rising_node, label):
         raise DataError(f"{label}: bitline is not falling, rises {1000 * rise:.1f} mV")
 
     difference = falling_node - rising_node
-    if difference[0] <= -0.3 * bitline[0]:
-        raise WrittenBeforeRamp(f"{label}: cell holds the written state before its bitline falls")
     if difference[0] < 0.3 * bitline[0]:
+        written = np.flatnonzero(difference <= -0.3 * bitline[0])
+        if written.size and bitline[written[0]] >= (1 - EARLY_FALL) * bitline[0]:
+            raise WrittenBeforeRamp(f"{label}: cell takes the written state before its bitline falls")
         raise DataError(f"{label}: cell does not start in the state that the write flips")
 
     flipped = np.flatnonzero(difference < 0)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import model
+from .. import bitcell, model
 from ..data import DataError
 from ..sweeps import figures, simulate
 from . import lag
@@ -205,12 +205,19 @@ def block_results(out, corner, supply):
     return blocks
 
 
-def margins(out, corner, supply, key):
-    """Bitcell margin of every sample at each scale, None where a sample printed none."""
+def margins(out, corner, supply):
+    """Bitcell margins of every sample at each scale, {key: {scale: values}}, None where a sample gave none.
+
+    The margins are read anew from each sample's curves, so that the post of the tree that
+    makes the tables judges them all.
+    """
     base = out / name(corner, supply)
-    return {scale: [sample_value(run, key) for run in
-                    sample_folders(f"{base}_bitcell_{scale_name(scale)}", "model", count)]
-            for scale, count in BITCELL_SCALES.items()}
+    found = {}
+    for scale, count in BITCELL_SCALES.items():
+        for run in sample_folders(f"{base}_bitcell_{scale_name(scale)}", "model", count):
+            for key, value in bitcell.each_figure(run).items():
+                found.setdefault(key, {}).setdefault(scale, []).append(None if isinstance(value, DataError) else value)
+    return found
 
 
 def latch_offset(run):

@@ -89,7 +89,7 @@ def condition(out, corner, supply, replica, offset):
     record = {"corner": corner, "supply": supply, "failed": ""}
     try:
         blocks = runs.block_results(out, corner, supply)
-        bitcell = {key: runs.margins(out, corner, supply, key) for key in ("read_snm", "stress_snm", "write_margin")}
+        bitcell = runs.margins(out, corner, supply)
         relative = {mode: interpolate(supply, replica, mode) for mode in runs.MODES}
     except DataError as error:
         record["failed"] = f"blocks: {error}"
