@@ -73,8 +73,8 @@ Ports
      - Read data. It is held until the next read, through writes and deselected cycles.
    * - BIST_GO
      - in
-     - Low holds the self-test in reset and gives the macro to the host pins. A rising edge
-       starts the march.
+     - Low holds the self-test in a synchronous reset and gives the macro to the host pins. A
+       rising edge starts the march.
    * - BIST_DONE
      - out
      - Rises when the march has made its last compare.
@@ -85,6 +85,85 @@ Ports
      - supply
      - One supply, 1.4 V to 1.95 V.
 
+Views
+-----
+
+The blocks are SPICE netlists on the kit's sky130_fd_pr__nfet_01v8 and pfet_01v8. Those of the
+column and the macro top are regular and are typed out by `spice/make_netlists.py`, and
+`make test` fails when a committed one differs from the script's output. The macro and
+checkerboard benches are typed out the same way by `python3 -m wimsa.stimulus` from the access
+sequences in `wimsa/patterns.py`. Only the column is drawn. Every row named below is a row of
+the sign-off, run by `make test`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 48
+
+   * - View
+     - File
+     - Checked by
+   * - Bitcell
+     - `spice/wimsa_bitcell.spice`, hand-written
+     - bitcell bench (rows read_snm, write_margin and the goal stress_snm_ratio), the
+       column's LVS, and the planted fault bitcell_read_pulldown_drain
+   * - Precharge
+     - `spice/wimsa_precharge.spice`, hand-written
+     - the column's LVS, and the replica path of the column and macro benches
+   * - Sense amplifier
+     - `spice/wimsa_sense_amp.spice`, hand-written
+     - sense_amp bench (row sa_offset_sigma and the goal sense_margin), the column's LVS
+   * - Row decoder, control, replica, write driver
+     - `spice/wimsa_row_decoder.spice`, `spice/wimsa_control.spice`,
+       `spice/wimsa_replica.spice`, `spice/wimsa_write_driver.spice`, hand-written
+     - macro bench (rows function_typical, function_corners, clock_to_q, bitline_diff,
+       supply_current, hold_leakage, rwl_sequencing), checkerboard bench (rows checkerboard,
+       checkerboard_1v3), march bench (row march_c), the column bench, the model bench, and
+       the planted fault decoder_row1_predecode
+   * - Column
+     - `spice/wimsa_column.spice`, typed out by `spice/make_netlists.py`
+     - schematic of the column's LVS
+   * - Macro top
+     - `spice/wimsa_macro.spice`, typed out by `spice/make_netlists.py`
+     - macro, checkerboard and march benches
+   * - Column layout
+     - `build/gds/wimsa_column.gds`, drawn by `layout/wimsa_column.py` with klayout.db under
+       the kit's logic rules (`make layout`)
+     - DRC (KLayout and Magic), LVS (Magic and netgen) and extraction in
+       `signoff run signoff/wimsa_column.toml`, the column bench on the extraction (row
+       column_function), row column_area, and the planted fault bitcell_blb_contact, which LVS
+       must catch
+   * - Extracted column
+     - `build/merged/wimsa_column.spice`, Magic's extraction with its parallel fingers merged
+       into one instance each (`make merged`, `python3 -m wimsa.fingers`)
+     - simulated in all 16 columns of the macro, checkerboard and march benches
+   * - Self-test RTL
+     - `rtl/wimsa_bist.sv` and the collar `rtl/wimsa_collar.sv`, with the tops
+       `rtl/wimsa_bist_top.sv` for synthesis and `rtl/wimsa_bist_cosim.sv` for d_cosim
+     - self-test RTL bench and reset test in Icarus (rows bist_bench, bist_reset), the march
+       bench with the RTL in d_cosim (row march_c, built by `make cosim`), and the planted
+       fault bist_element_direction
+   * - Self-test gate-level netlist
+     - `build/bist/wimsa_bist_top.spice`, synthesised by Yosys (`flow/bist_flow.py
+       --synth-only`) and typed out as kit cells by `flow/gates_to_spice.py`
+       (`make selftest-gates`)
+     - held in the macro bench, clocked with BIST_GO low (row supply_current)
+   * - Self-test routed block
+     - the stock OpenROAD flow, run by `flow/bist_flow.py` with `flow/wimsa_bist/config.mk`
+     - rows bist_route, bist_slack_slow and bist_slack_fast
+   * - Bitline model
+     - `wimsa/model.py`
+     - model bench (`wimsa/model_bench.py`) against the extracted column at every corner in
+       both modes (row model_agreement)
+   * - Failure model
+     - `wimsa/failure`, run outside CI by `make failure-probability`
+     - no row. `make failure-probability` compares its lowest differential with the column
+       bench's mismatch samples, and its tail estimate with 1000 plain samples
+
+The column bench runs the extracted column with the schematic control, decoder, replica, write
+driver and the other columns' loads, and writes and reads both values in rows 0 and 15 at every
+corner, in either mode. The read-path offset bench (sense_read) and the standby and setup and
+hold benches are also in the sign-off configuration, but no row reads them.
+
 Operation
 ---------
 
@@ -93,6 +172,18 @@ them at that edge and holds them for the whole cycle, so they may change again a
 time. A read returns its word on Q in the same cycle, and Q then holds until the next read.
 A write leaves Q unchanged. Precharge runs while CLK is low, so CLK must stay low for at least
 half a cycle at 50 MHz.
+
+Inside the macro, the precharge also equalizes each bitline pair. At the rising edge the
+registers take the inputs and PCH_B rises. The word-line enable rises eight gate delays later,
+once the registered address and chip enable have passed the predecoders. In a normal read RWL
+rises ahead of WL and falls after it, so that no cell is read at its 6T ratio. The dummy row
+opens with the selected row, and all 16 cells of the replica column pull the replica bitline
+down. SAE rises when the replica bitline passes the trip point of the SAE driver, while the low
+bitline is still falling. The isolation devices then turn off, the latch resolves, and the
+output latch takes the result. In a write the drivers pull one bitline of each pair low while WL
+is high, and RWL and SAE stay low, so the cell writes at its 6T ratio. WL stays high until the
+falling edge, and PCH_B falls only after the dummy word line at the far end of the array has
+fallen.
 
 The read of a 0 on bit 15 at ss, 1.4 V, 0 C is shown below (macro bench, extracted column).
 The word line opens about 2 ns after the clock edge, SAE fires on the falling bitline, and Q
@@ -105,8 +196,10 @@ Read timing
 
 The table gives the macro bench's read timing at every corner in normal reads, from
 `make read-timing` at commit 654ba33, with 20 fF on Q. Stress reads take up to 0.22 ns longer.
-The full table, with both modes and the differential that the latch nodes carry, is in
-`tables/read_timing.rst`.
+The full read-timing table gives both modes and the differential that the latch nodes carry.
+Over the five corners the differential at SAE is 265 mV to 391 mV in normal reads and 219 mV to
+320 mV in stress reads, with the low bitline at 1.01 V or above, and the latch nodes carry 52%
+to 70% of it. At ss, clock to Q is 3.73 ns in normal reads and 3.96 ns in stress reads.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +234,7 @@ Setup and hold
 
 The inputs are registered by master-slave flip-flops behind the macro's clock buffer, so the
 setup time is close to zero or negative and the hold time is positive. The figures come from
-the setup and hold bench (`make setup-hold`, table in `tables/setup_hold.rst`), which bisects
+the setup and hold bench (`make setup-hold`, setup and hold table), which bisects
 each input's edge against CLK on the schematic control block with its loads. An input passes
 when its register takes the new value within 10% over its clock-to-output delay with ample
 setup. Every input (A, D, CEN, WEN and TM_STRESS) has the same register and gave the same figures
@@ -276,10 +369,14 @@ Read BIST_FAIL once BIST_DONE is high. To run the march in stress mode, hold TM_
 the whole march.
 
 The collar samples BIST_GO at the rising edge, as the self-test does, and switches the macro's
-inputs at the following falling edge. Functional accesses may start at the second rising edge
-after BIST_GO falls, or after power-up at the second rising edge with BIST_GO low.
+inputs at the following falling edge, together with the self-test's outputs. A BIST_GO pulse
+that spans no rising edge therefore moves neither, and the macro takes the self-test's outputs
+exactly when BIST_GO was high at the rising edge before. Functional accesses may start at the
+second rising edge after BIST_GO falls, or after power-up at the second rising edge with
+BIST_GO low.
 
-While BIST_GO is low, a clock gate (the kit's integrated clock-gating cell) stops the
+While BIST_GO is low, a clock gate (the kit's integrated clock-gating cell in the gate-level
+netlist, a latch and an AND in the RTL) stops the
 self-test's clock once its flip-flops hold their reset state, one cycle after BIST_GO falls or
 after power-up. The idle self-test then loads CLK with the gate and the collar's two
 flip-flops, and draws about 5 uA at tt, 1.8 V, 27 C and 50 MHz.
@@ -288,10 +385,60 @@ Area
 ----
 
 The drawn critical column (16 cells, precharge and sense amplifier) is 10.16 um by 102.5 um
-(1,041.7 um2, its layout's bounding box), with 4.6 um a cell row. The rest of the macro is not
-drawn yet, so the macro's area is not given.
+(1,041.7 um2, its layout's bounding box), with 4.6 um a cell row. The sense amplifier's input
+pair is four fingers a side in ABBA order with dummies at both ends, its latch pull-ups share
+one island in ABBA order, and each isolation device is two fingers about one latch-node
+contact. The macro's 16 drawn columns take 16 times that, 16,667.2 um2.
 
 .. image:: wimsa_column_layout.png
+
+The row decoder, control, write drivers and replica are not drawn yet, so their area is an
+estimate, not a layout figure. Each transistor of their schematics counts as its width times
+its length plus two source and drain extensions of 0.285 um, the contact-to-gate spacing
+(licon.11, 0.055 um), the contact (licon.1, 0.17 um) and the diffusion beyond it (licon.5c,
+0.06 um) of the SKY130 rules. The same sum over the column's schematic gives 148.5 um2, and
+the drawn column's bounding box is 7.01 times that. This packing factor is applied to every
+other block. It comes from a regular array with its taps and wiring tracks, and the periphery
+will be wired differently, so the estimate is rough. The self-test is not in the estimate,
+because it is synthesised into the kit's standard cells, which are not among the block
+netlists. The figures are the output of `python3 -m wimsa.area` on the netlists of commit
+0760571:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - Device area each (um2)
+     - Area (um2)
+   * - Column
+     - 16
+     - 148.5
+     - 16,667.2, drawn
+   * - Control
+     - 1
+     - 237.9
+     - 1,668.6, estimate
+   * - Row decoder
+     - 1
+     - 382.4
+     - 2,682.5, estimate
+   * - Write driver
+     - 16
+     - 11.6
+     - 1,302.9, estimate
+   * - Replica
+     - 1
+     - 193.0
+     - 1,353.7, estimate
+   * - Periphery
+     -
+     -
+     - 7,007.8, estimate
+   * - Macro without the self-test
+     -
+     -
+     - 23,675.0, estimate
 
 Cell margins
 ------------

@@ -443,9 +443,8 @@ access in place of a self-test operation, and a good memory failed the march. A 
 the same kind in functional mode dropped a host write. The collar sampled BIST_GO on the falling
 edge and the self-test on the rising edge. The collar now samples BIST_GO at the rising edge
 and launches its select from that sample on the falling edge, so the two always agree. The
-self-test's RTL bench (`benches/bist_rtl`) holds both pulses as cases. Functional accesses may
-start at the second rising edge after BIST_GO falls, or after power-up at the second rising
-edge with BIST_GO low.
+self-test's RTL bench (`benches/bist_rtl`) holds both pulses as cases. The hand-over rule for
+functional accesses follows from this sampling (datasheet, Self-test).
 
 Model of the bitline differential
 ---------------------------------
@@ -954,3 +953,97 @@ offset samples a corner in the failure model (outside CI), ran the same way and 
 SIGNOFF PASS for both configurations and 275 tests passed, in 60.2 minutes of wall time and 251
 minutes of user CPU, with 4.36 GB at most in one process. The spec group of `signoff/wimsa.toml`
 took 47 minutes and its faults check 9.5 minutes.
+
+Supply current across commits
+-----------------------------
+
+The supply current (macro bench, tt, 1.8 V, 27 C) rose from 199 uA to 240 uA when the extracted
+column took the place of the schematic columns with their estimated wire loads. The self-test's
+gate-level netlist, and then its clock gate, moved it as given in Supply current with the
+self-test idle. It was 246.5 uA in the CI run of a759dcc, and 246.0 uA, of which the self-test
+draws 5.0 uA, in that of eba779e, whose macro bench holds its step by the truncation error. The
+redrawn sense amplifier, with wider and shorter isolation devices and less capacitance on its
+latch nodes, took it to 244.6 uA in the CI run of 40acb5c, of which the self-test draws 4.9 uA
+(Latch nodes behind the isolation devices).
+
+Crossings and mismatch runs
+---------------------------
+
+The shortest bench of each block was run once at the crossings of the supply and temperature
+ranges (`make crossings`, crossings table, runs of 19b6aac with the bitcell at sf and fs,
+1.95 V, 0 C rerun at 10dc051): ss at 1.4 V and 85 C, ff at 1.4 V at 0 C and 85 C, ff at 1.95 V
+and 0 C, and sf and fs at 1.95 V at 0 C and 85 C. The macro bench stands for the decoder, control
+and replica, and simulates the extracted column in all 16 columns. The bitcell and sense
+amplifier benches run their 40 mismatch samples, and the column bench runs the extracted column
+alone. Every block works at every crossing. No bench reads a wrong bit, RWL is sequenced in every
+cycle, the read SNM is at least 266 mV (ff, 1.4 V, 85 C), the write margin at least 503 mV, the
+differential at SAE at least 264 mV, and clock_to_q at most 3.41 ns (ss, 1.4 V, 85 C). The table
+keeps signoff's status words, which call the macro bench's rows schematic, although its 16
+columns are the extracted column with merged fingers and only the rest of the macro is
+schematic. The macro uses no kit resistor or capacitor, so the crossing of passives against
+transistors has no case.
+
+Three figures of the table lie outside their rows' conditions and are listed here as read.
+The supply current is 254 uA to 282 uA at 1.95 V against the 250 uA that the specification
+sets at tt, 1.8 V, 27 C, where it is met. The hold leakage passes 1 nA a bit at ff, 1.4 V,
+85 C (15.0 nA), ff, 1.95 V, 0 C (1.09 nA), sf, 1.95 V, 85 C (2.05 nA) and fs, 1.95 V, 85 C
+(17.2 nA), beside its own unmet stretch row. The ratio of the stress-mode SNM to the normal
+one runs from 0.38 (sf, 1.95 V, 85 C) to 0.69 (ss, 1.4 V, 85 C), against the 0.4 to 0.7
+that the specification sets at tt, 1.8 V, 27 C. At fs and sf, 1.95 V, 0 C the SNM measurement
+first failed on a two-valued read curve, and those bitcell runs were repeated after its mend
+(Crossings).
+
+The column bench was run with 20 mismatch samples at ss and fs in both modes (`make mismatch`,
+mismatch table, runs of 19b6aac), with the sense amplifier's offset sigma from 40 samples at the
+same corner. No sample read a wrong bit. The lowest differential at SAE is 101 mV, 9.8 times the
+offset sigma, in a stress read at fs, and 156 mV (15.7 sigma) in a normal read at ss.
+
+Simulation time of the benches
+------------------------------
+
+The kit's device models give every transistor its own body nodes, so the full macro (about
+3,900 devices, and 1,652 more in the self-test's gate-level netlist in the macro bench) is a
+slow circuit. Every macro deck uses the KLU solver and simulates the extracted column in all 16
+columns, with the parallel fingers of each device merged (Extracted column in the macro). Since
+the sense amplifier was redrawn, the merge turns the column's 265 extracted instances into 169.
+The figures below are wall times of single-threaded ngspice runs in the CI run of commit
+eba779e, with five runs sharing 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated time
+     - Time
+     - Per 20 ns clock period
+     - Step control
+   * - macro bench, tt, with the self-test's gate-level netlist
+     - 500 ns
+     - 886 s
+     - 35.4 s
+     - truncation error at trtol=1, 1 ns step limit, no bypass
+   * - checkerboard, tt, 1.4 V
+     - 1480 ns (64 accesses)
+     - 909 s
+     - 12.3 s
+     - 5 ns step limit, device bypass
+   * - march, tt, with the self-test in d_cosim
+     - 3950 ns (192 accesses)
+     - 2,030 s (stress mode off) and 1,944 s (on)
+     - 10.3 s
+     - 5 ns step limit, device bypass, xtrtol=7
+
+A flat 50 ps step limit ran the macro bench at 74 s a period. Its step is now held by the
+truncation error at trtol=1, which took a third of the time points (CI over its 120 minutes).
+
+In the CI run of eba779e (`.ci/run` on a clean clone, empty HOME) signoff started the spec
+group's runs in the order of the specification's rows, at most five at once. The 440 bitcell
+runs came first, then the five macro-bench corners at 4.4 GB each, then the checkerboard runs.
+The two march runs started last and set the group's wall time. A full-macro run holds about
+3.4 GB, and 4.4 GB with the self-test's gate-level netlist in the macro bench, so `make test`
+runs at most five simulations at once. The two configurations run one after the other, which
+adds the column configuration's own time, about 4 minutes in the CI run of a759dcc.
+
+On a 2-core machine a whole `make test` would not finish within CI's 120 minutes. The
+clean-clone runs on 8 cores are given in CI over its 120 minutes and CI with the signed offset
+bench. This is not met and is listed in signoff/pending as ci_two_core_time.

@@ -56,9 +56,10 @@ exists.
      - The CI time rested on an unmeasured cycle time. At 10.6 s a cycle one march run passes
        the 30-minute default limit of a run.
      - serious
-     - The first full-macro run records its CPU time a cycle in the README. The march bench
-       sets minutes = 90, and the macro bench stays within 20 cycles.
-     - first whole CI run, recorded in the README.
+     - The first full-macro run records its CPU time a cycle (design notes, Simulation time of
+       the benches). The march bench sets minutes = 90, and the macro bench stays within 20
+       cycles.
+     - first whole CI run, recorded in the design notes (Simulation time of the benches).
    * - DR6
      - The SAE driver, not the replica trip, sets the differential, so a model of I times t
        over C reads 15% to 30% high.
@@ -121,10 +122,9 @@ exists.
      - After BIST_GO falls, the first functional access can be lost, because the collar's
        select changes half a cycle after the self-test sees its reset.
      - minor
-     - Functional accesses start at the second rising edge after BIST_GO falls, or after
-       power-up at the second rising edge with BIST_GO low. The collar samples BIST_GO at the
-       rising edge, as the self-test does (design notes, Collar hand-over on a short BIST_GO
-       pulse). The rule stands in the collar's source and in the README.
+     - Functional accesses wait for the hand-over rule (datasheet, Self-test). The collar
+       samples BIST_GO at the rising edge, as the self-test does (design notes, Collar
+       hand-over on a short BIST_GO pulse).
      - self-test RTL bench (`benches/bist_rtl`), row bist_bench: hand-over cases after a march
        and after power-up with the clock starting low and high, and BIST_GO pulses that span
        no rising edge.
@@ -193,7 +193,8 @@ exists.
        inputs over the clock's falling edge (design notes, CI over its 120 minutes): the CI run
        of eba779e took 370 minutes of user CPU and 93 minutes of wall time, still far above
        the 180 minutes that a 2-core machine finishes within 120 minutes.
-     - CI run time in the README's simulation-time table, listed in signoff/pending.
+     - CI run time in the design notes (Simulation time of the benches), listed in
+       signoff/pending.
    * - R9
      - The checkerboard and march decks ran with device bypass and a 5 ns limit. Against a
        50 ps, trtol=1 reference at ss their SAE came up to 0.25 ns late and the differential at

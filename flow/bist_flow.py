@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Self-test flow: synthesis and the stock OpenROAD flow to a routed block, then route checks and timing."""
+"""Self-test flow."""
 
 import argparse
 import os

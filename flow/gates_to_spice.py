@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gate-level Verilog of the self-test to a SPICE subcircuit of sky130_fd_sc_hd cells."""
+"""Self-test gates to SPICE."""
 
 import argparse
 import os

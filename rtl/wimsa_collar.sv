@@ -25,8 +25,7 @@ module wimsa_collar (
   // A BIST_GO pulse that spans no rising edge then moves neither, and the macro
   // takes the self-test's outputs exactly when BIST_GO was high at the rising
   // edge before. BIST_GO must stay low over at least one rising edge.
-  // Functional accesses may start at the second rising edge after BIST_GO
-  // falls, or after power-up at the second rising edge with BIST_GO low.
+  // Functional accesses follow the hand-over rule (datasheet, Self-test).
   always_ff @(posedge CLK) begin
     go_sampled <= BIST_GO;
   end

@@ -1,4 +1,4 @@
-"""Column bench figure: bits that the column reads back wrong."""
+"""Column bench figure."""
 
 import os
 import sys

@@ -1,19 +1,4 @@
-"""Merge the parallel fingers of an extracted netlist into one instance each.
-
-Magic writes every finger of a transistor as its own instance: the column's
-bitcell holds 14 instances for its 9 devices, and its sense amplifier 44 for 21.
-Each instance of a kit transistor carries its own copy of the kit's binned
-models (about 1 MB), so the sixteen extracted columns of the macro would add
-about 1,600 instances, 1.3 GB and 45% of CPU to every macro run.
-
-Fingers that share their gate, bulk, model, width and length, and join the same
-two diffusion nets, are one device drawn in pieces: this writes them as one
-instance with m = the number of fingers, and with the mean of their junction
-areas and perimeters, so that the summed junction capacitance is unchanged.
-Shorted dummies stay (their gate and junction load the node that they sit on),
-and every capacitor stays as Magic wrote it. The result is generated: run
-`python3 -m wimsa.fingers IN OUT`, never edit it.
-"""
+"""Parallel finger merging."""
 
 import re
 import sys
@@ -45,6 +30,11 @@ def oriented(finger, drain):
     return {swap.get(k, k): v for k, v in values.items()}
 
 
+# Each instance of a kit transistor carries its own copy of the kit's binned models (about
+# 1 MB), and Magic writes every finger as an instance (14 for the bitcell's 9 devices, 44 for
+# the sense amplifier's 21), so sixteen columns as extracted would add about 1,600 instances,
+# 1.3 GB and 45% of CPU to every macro run. Shorted dummies and capacitors stay as Magic wrote
+# them, because they load the node that they sit on.
 def merge(lines):
     """Lines of a flat extracted subcircuit with parallel fingers merged."""
     groups = {}
@@ -71,6 +61,7 @@ def merge(lines):
         fingers = groups[key]
         name, drain, gate, source, bulk, model, values = fingers[0]
         merged = dict(values)
+        # average the junctions, which keeps their summed capacitance over m fingers
         for field in JUNCTION:
             if field in values:
                 mean = sum(float(oriented(f, drain)[field]) for f in fingers) / len(fingers)

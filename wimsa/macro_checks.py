@@ -1,4 +1,4 @@
-"""Macro bench figures: wrong bits, sequencing violations, clock to Q, bitline differential, supply current."""
+"""Macro bench figures."""
 
 import os
 import sys

@@ -1,4 +1,4 @@
-"""Model bench: block runs, bitline model and its error against the extracted column."""
+"""Model bench."""
 
 import os
 import re

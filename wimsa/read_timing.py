@@ -1,4 +1,4 @@
-"""Read timing of the macro bench: word line, sense enable, bitline differential and Q."""
+"""Macro bench read timing."""
 
 import sys
 import tomllib

@@ -1,4 +1,4 @@
-"""Macro bench decks: timing and the PWL sources of an access sequence."""
+"""Macro bench decks."""
 
 import sys
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""Runs outside CI: read timing, crossings, read-path mismatch, standby current and input setup and hold, each with its table."""
+"""Sweeps outside CI."""
 
 import argparse
 import re
