@@ -58,6 +58,14 @@ def test_cell_still_drifting_into_the_written_state_is_told_apart():
         flip_level(bitline, falling, rising, "test")
 
 
+def test_cell_that_settles_late_into_its_start_state_flips_from_there():
+    # between its states at the ramp's start, settled 1% of the way down, flips at 0.5 V
+    bitline, falling, rising = falling_write(0.5)
+    early = bitline > 0.99 * bitline[0]
+    falling, rising = np.where(early, 0.7, falling), np.where(early, 0.7, rising)
+    assert flip_level(bitline, falling, rising, "test") == pytest.approx(0.5, abs=0.001)
+
+
 def test_cell_that_leaves_its_start_late_is_rejected():
     # between its states at the ramp's start, in the written state only 20% of the way down
     bitline, falling, rising = falling_write(0.5)

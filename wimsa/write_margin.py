@@ -7,10 +7,10 @@ from wimsa.data import DataError, read_columns
 # A ramp may step back up by this share of its span before it is rejected.
 RISE_TOLERANCE = 0.02
 
-# A cell with a stress SNM just below zero drifts into its one state slowly, and at
-# tt, 1.4 V, scale 4 was still between its states when the ramp began. A cell that
-# reaches the written state before its bitline has fallen by this share was written
-# before the ramp.
+# Some scaled cells are still between their states when the ramp begins: one with a
+# stress SNM just below zero drifting into its one state (tt, 1.4 V, scale 4), or a slow one
+# settling after the set pulse (tt, 1.3 V, scale 8). The state that a cell takes before its
+# bitline has fallen by this share is its state at the start of the ramp.
 EARLY_FALL = 0.05
 
 
@@ -44,14 +44,16 @@ def flip_level(bitline, falling_node, rising_node, label):
     if rise > RISE_TOLERANCE * span:
         raise DataError(f"{label}: bitline is not falling, rises {1000 * rise:.1f} mV")
 
+    # find the state that the cell settles in before the bitline has fallen
     difference = falling_node - rising_node
-    if difference[0] < 0.3 * bitline[0]:
-        written = np.flatnonzero(difference <= -0.3 * bitline[0])
-        if written.size and bitline[written[0]] >= (1 - EARLY_FALL) * bitline[0]:
-            raise WrittenBeforeRamp(f"{label}: cell takes the written state before its bitline falls")
+    settled = np.flatnonzero(np.abs(difference) >= 0.3 * bitline[0])
+    if not settled.size or bitline[settled[0]] < (1 - EARLY_FALL) * bitline[0]:
         raise DataError(f"{label}: cell does not start in the state that the write flips")
+    start = settled[0]
+    if difference[start] < 0:
+        raise WrittenBeforeRamp(f"{label}: cell takes the written state before its bitline falls")
 
-    flipped = np.flatnonzero(difference < 0)
+    flipped = start + np.flatnonzero(difference[start:] < 0)
     if flipped.size == 0:
         raise DataError(f"{label}: cell never flipped down to a bitline of {1000 * bitline.min():.1f} mV")
     after = flipped[0]
