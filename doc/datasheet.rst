@@ -8,10 +8,9 @@ Its 9T cell adds a read stack beside each storage pull-down, which holds the rea
 tester can screen weak cells, and a March C- self-test runs in either mode. The macro is
 specified from 1.4 V to 1.95 V and from 0 C to 85 C at 50 MHz, with one supply. Every bench
 of the sign-off reads its pattern without a wrong bit over that range. The failure model below
-estimates the normal-mode bit failure rate at or below 1e-9 from 1.26 V up at every corner but
-ff, where its bound for the write term at 1.95 V, 85 C is 5.6e-9, and the upper ends of its
-intervals pass 1e-9 at ss, ff and sf, so a rate below 1e-9 over the whole range is not shown
-(listed as open in signoff/pending).
+estimates the normal-mode bit failure rate at or below 1e-9 from 1.26 V up at every corner, but
+the upper ends of its intervals pass 1e-9 at ss up to 1.78 V and at sf up to 1.84 V, so a rate
+below 1e-9 over the whole range is not shown (listed as open in signoff/pending).
 
 Every figure below names its run and says whether it comes from the schematic, from the
 extracted layout of the drawn column, or from the model. Unless a figure says otherwise, it
@@ -461,8 +460,8 @@ Failure probability and Vmin
 ----------------------------
 
 The model gives the probability that one bit fails against supply at every corner, in normal
-and stress reads (`make failure-probability`, model, `tables/failure_probability.rst`, runs of
-de90270 and of a1c0ac7, whose blocks, benches and layout are the same). A bit fails by a read
+and stress reads (`make failure-probability`, model, `tables/failure_probability.rst`, tables
+of 33e695f from runs of dd8c1db and 33e695f, whose blocks, benches and layout are the same). A bit fails by a read
 upset, a failed write, or a read whose latch-node differential at SAE lies below the sense
 amplifier's own offset. The model integrates the bitline and the latch node behind its isolation
 device through each read, with the extracted column's capacitance and isolation path. The cell's
@@ -491,13 +490,13 @@ over as a macro draw. Vmin is the lowest supply from which the probability stays
      - 1.57 V
      - above 1.95 V
    * - ff
+     - 1.00 V
+     - 1.00 V
      - above 1.95 V (5.6e-9 at 1.95 V)
-     - above 1.95 V
-     - above 1.95 V (1.1e-8 at 1.95 V)
      - above 1.95 V
    * - sf
      - 1.26 V
-     - above 1.95 V
+     - 1.84 V
      - above 1.95 V (7.1e-5 at 1.95 V)
      - above 1.95 V
    * - fs
@@ -506,11 +505,10 @@ over as a macro draw. Vmin is the lowest supply from which the probability stays
      - 1.34 V
      - above 1.95 V
 
-At 1.4 V the normal read's estimate is 1.8e-11 a bit at ss (to 3.1e-9) and 1.8e-10 at sf (to
-6.4e-8), where the sense term or the write term leads. At ff it is 1.3e-10 or less up to 1.8 V,
-but at 1.95 V, 85 C the write margin's failures are too few for a fit, and the model takes their
-planar bound, 5.6e-9, as the estimate. The interval holds the sampling of the cells and bitcells
-only; the offset's mean and sigma come from 40 samples and are taken as known, and with the 10
+At 1.4 V the normal read's estimate is 1.8e-11 a bit at ss (to 3.1e-9) and 5.1e-11 at sf (to
+6.4e-8), where the sense term leads, as it does at every corner. The interval holds the sampling
+of the cells and bitcells only. The offset's mean and sigma come from 40 samples and are taken
+as known, and with the 10
 samples used before, the ends of the sigma's own interval moved the sf figure at 1.4 V from
 1.5e-10 to 7.6e-4 (design notes, Attempts at the sf corner's Vmin). Stress reads fail more often:
 they are the screen's test condition, not a mode for use. The column bench read no wrong bit in
@@ -525,10 +523,10 @@ Stress-mode screen
 
 The March C- self-test in stress mode (TM_STRESS high, so every cell reads at its 6T ratio) is
 meant to screen weak cells: bits whose normal-mode read SNM at 1.4 V lies below 120 mV. By the
-model (runs of de90270, `python3 -m wimsa.failure`), no supply of its sweep keeps the share of
+model (tables of 33e695f, `python3 -m wimsa.failure`), no supply of its sweep keeps the share of
 good macros that such a screen rejects at or below 1% at every corner. At sf the stress read
-fails 7.1e-5 a bit at 1.95 V, through the sense term, so 1.8% of macros fail a stress-mode
-march there; at the other corners the stress read's macro failure at 1.95 V is 2.9e-6 (ff) or
-less. A stress-mode march at 1.95 V therefore rejects good macros from sf material at about
-that rate (listed as open in signoff/pending).
+fails 7.1e-5 a bit at 1.95 V, the planar bound of the sense term, so 1.8% of macros fail a
+stress-mode march there. At the other corners the stress read's macro failure at 1.95 V is
+1.4e-6 (ff) or less. A stress-mode march at 1.95 V may therefore reject good macros from sf
+material at up to that rate (listed as open in signoff/pending).
 

@@ -495,7 +495,9 @@ Sample n has seed n at every scale, so the scaled samples are the same draws tim
   counts of 1, 2 and 6 of 60 fit a power law at 2.2e-4, which a plane at 8.5 sigma also gives,
   so the planar bound of the same counts caps the fit.
 - At scale 12, two of three bitcells at ss, 1.4 V gave no butterfly. At scales 6 and 8, cells at
-  sf and tt could not be written, which now counts against the write margin alone.
+  sf and tt gave no write margin, which now counts against the write margin alone. Most of
+  them had taken the written state before their ramp (Write margin of a cell with one stress
+  state).
 
 For a plane at 4 sigma with 1000 samples a scale, 20 repeats of the estimator scattered by a
 factor of about 3, and its 90% interval held the true value in 19 or 20 of 20 with four scales
@@ -624,6 +626,61 @@ at ss up to 1.78 V, and at ff and sf up to 1.95 V, and the interval leaves out t
 sampling. These stay listed in signoff/pending. The screen table first chose 1.0 V, which only ff
 reached, so the screen now takes only supplies that every corner reached, and then finds none
 (listed in signoff/pending as stress_screen).
+
+Write margin of a cell with one stress state
+--------------------------------------------
+
+In the failure tables of de90270 the ff corner's normal-mode Vmin read above 1.95 V, because
+the write term at 1.95 V, 85 C was left at its planar bound of 5.6e-9. A rerun of that
+condition's bitcell samples (`signoff sim` of the model bench's part 5 at scales 1, 4, 6 and 8,
+scratch folder, commit 2257937) showed that no sample had a low write margin. The samples that
+failed were those without one, 1 of 60 at scale 4, 8 at 6 and 20 at 8, and every one of them had
+a negative stress SNM. Their BLB-side ramp gave no figure, because the cell did not start in the
+state that the write flips.
+
+Between the set pulse and the ramp the bench holds both bitlines at the supply with WL high,
+which is the stress-read condition. A cell whose stress butterfly keeps one state only falls
+into it there. When that state is the one that the ramp is to write, the write has nothing
+left to do, but the post reported no margin and the model counted a failed write. In normal
+operation WL rises only for writes, so such a cell is a stress-read failure, which the model
+already counts in the stress SNM term, and not a write failure.
+
+The bench is unchanged. The post now gives a side whose cell takes the written state before its
+bitline has fallen by 5% the supply as its level, provided that the other side flipped under
+its ramp, which shows that the cell can be written. A cell that settles late into the state
+that its write flips (tt, 1.3 V, scale 8, settled 15 ns after the ramp began) is measured from
+there. One at ss, 1.3 V, scale 8 settled only with its bitline 13% down, never flipped, and still
+counts as a failed write, as do two cells at fs, 1.3 V, scale 8 that never flipped. The failure
+model now reads the bitcell margins from each sample's curves with the post of the tree that
+makes the tables, not from the figures that the runs printed.
+
+In the sweep at dd8c1db, at every corner and supply, up to 1 of 60 samples at scale 4, 8 at
+scale 6 and 20 at scale 8 (ff, 1.95 V) had taken the written state before a ramp. None at
+scale 1 had, so the bitcell bench's rows take the same path as before, and `signoff sim` of
+the bitcell bench at tt on dd8c1db met its rows (read_snm 284.4 mV, write_margin 520.3 mV).
+
+The sweep (`python3 -m wimsa.failure`, 7 runs at once) ran every corner's runs from 1.95 V to
+1.3 V at dd8c1db in 83 minutes on 8 cores. Its steps below 1.3 V ran corner by corner side by
+side at 33e695f, whose blocks, benches and layout are the same, in 42 minutes, and the tables
+were made at 33e695f from those runs (`--table-only`, 10 minutes on 8 workers). The 1000-sample
+check of `tables/failure_check.rst` was not rerun, because it compares the sense term, which
+the change does not touch. Every Vmin from the failure-probability table:
+
+======  =================  =================  =================  =================
+Corner  Normal read        Upper end          Stress read        Upper end
+======  =================  =================  =================  =================
+tt      1.10 V             1.10 V             1.24 V             1.34 V
+ss      1.20 V             1.78 V             1.57 V             above 1.95 V
+ff      1.00 V             1.00 V             above 1.95 V       above 1.95 V
+sf      1.26 V             1.84 V             above 1.95 V       above 1.95 V
+fs      1.10 V             1.10 V             1.34 V             above 1.95 V
+======  =================  =================  =================  =================
+
+The normal read's estimate now meets 1e-9 a bit from 1.26 V up at every corner, and at 1.4 V
+the sense term leads everywhere (5.1e-11 at sf, 1.8e-11 at ss). Where the sweep reached it, a
+block fails at 0.9 V (ff) to 1.1 V (ss). The interval's upper end still passes 1e-9 at ss up to
+1.78 V and at sf up to 1.84 V, which stays listed in signoff/pending. At ff the stress read's estimate at 1.95 V is
+5.6e-9, from the stress SNM, and at sf 7.1e-5, the sense term's planar bound.
 
 Hold leakage
 ------------

@@ -258,11 +258,14 @@ exists.
        carried to 6 sigma.
      - serious
      - Scaled-sigma sampling through the kit's mismatch_factor with a bootstrap interval and a
-       planar bound, checked against 1000 plain samples. The sweep of the redrawn column gives
-       normal-mode Vmin from 1.10 V to 1.26 V by the estimate at every corner but ff (above
-       1.95 V, a bound of the write term at 1.95 V).
-     - `tests/test_failure.py` (known tails); `tables/failure_check.rst`; listed in
-       signoff/pending as vmin_normal.
+       planar bound, checked against 1000 plain samples. The write margin of a cell that takes
+       the written state before its ramp counted as a failed write, which kept ff's Vmin above
+       1.95 V. With that mended, the sweep of the redrawn column gives normal-mode Vmin from
+       1.00 V to 1.26 V by the estimate at every corner, and the upper ends of the intervals
+       reach 1.78 V (ss) and 1.84 V (sf).
+     - `tests/test_failure.py` (known tails, margins from each sample's curves);
+       `tests/test_write_margin.py` (a cell written before its ramp, or settling late);
+       `tables/failure_check.rst`; listed in signoff/pending as vmin_normal.
    * - R18
      - The offset statistics came from two samples a corner, and a sample without a figure was
        dropped.

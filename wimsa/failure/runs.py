@@ -24,9 +24,8 @@ MODES = ("normal", "stress")
 # point. With 80 cells at 6 and 40 at 8, the counts at ss, 1.4 V fell from 6 to 1 and the fit
 # ran to 1e-48. Where too few fail for a fit, the scales without failures bound the term: 60
 # cells at 4 without a failure bound it at 2e-11, where 40 would leave 2.6e-9, above the 1e-9
-# that sets Vmin. With 20 bitcells at 4, 6 and 8, two and three cells at sf, 1.4 V could not be
-# written at 6 and 8, and the 20 at 4 left the write term at a bound of 7e-6. At 12, two of
-# three bitcell samples at ss, 1.4 V gave no butterfly.
+# that sets Vmin. With 20 bitcells at 4, the write term at sf, 1.4 V was left at a bound of
+# 7e-6. At 12, two of three bitcell samples at ss, 1.4 V gave no butterfly.
 CELL_SCALES = {1: 20, 2: 60, 4: 60, 6: 60, 8: 60}
 BITCELL_SCALES = {1: 20, 4: 60, 6: 60, 8: 60}
 REPLICA_SAMPLES = {1.4: {"tt": 10, "ss": 20, "ff": 10, "sf": 10, "fs": 20},
