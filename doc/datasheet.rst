@@ -461,8 +461,8 @@ Failure probability and Vmin
 
 The model gives the probability that one bit fails against supply at every corner, in normal
 and stress reads (`make failure-probability`, model, `tables/failure_probability.rst`, tables
-of 33e695f from runs of dd8c1db and 33e695f, whose blocks, benches and layout are the same). A bit fails by a read
-upset, a failed write, or a read whose latch-node differential at SAE lies below the sense
+of 03ee77d from runs of dd8c1db and 33e695f, whose blocks, benches and layout are the same). A
+bit fails by a read upset, a failed write, or a read whose latch-node differential at SAE lies below the sense
 amplifier's own offset. The model integrates the bitline and the latch node behind its isolation
 device through each read, with the extracted column's capacitance and isolation path. The cell's
 read current, the SNM and the write margin come from scaled-sigma sampling of one-cell and
@@ -523,7 +523,7 @@ Stress-mode screen
 
 The March C- self-test in stress mode (TM_STRESS high, so every cell reads at its 6T ratio) is
 meant to screen weak cells: bits whose normal-mode read SNM at 1.4 V lies below 120 mV. By the
-model (tables of 33e695f, `python3 -m wimsa.failure`), no supply of its sweep keeps the share of
+model (tables of 03ee77d, `python3 -m wimsa.failure`), no supply of its sweep keeps the share of
 good macros that such a screen rejects at or below 1% at every corner. At sf the stress read
 fails 7.1e-5 a bit at 1.95 V, the planar bound of the sense term, so 1.8% of macros fail a
 stress-mode march there. At the other corners the stress read's macro failure at 1.95 V is

@@ -662,7 +662,8 @@ the bitcell bench at tt on dd8c1db met its rows (read_snm 284.4 mV, write_margin
 The sweep (`python3 -m wimsa.failure`, 7 runs at once) ran every corner's runs from 1.95 V to
 1.3 V at dd8c1db in 83 minutes on 8 cores. Its steps below 1.3 V ran corner by corner side by
 side at 33e695f, whose blocks, benches and layout are the same, in 42 minutes, and the tables
-were made at 33e695f from those runs (`--table-only`, 10 minutes on 8 workers). The 1000-sample
+were made from those runs (`--table-only`, 10 minutes on 8 workers), last at 03ee77d, whose
+header text says how a margin that a sample does not give is counted. The 1000-sample
 check of `tables/failure_check.rst` was not rerun, because it compares the sense term, which
 the change does not touch. Every Vmin from the failure-probability table:
 
