@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 GENERATED := spice/wimsa_column.spice spice/wimsa_macro.spice benches/macro.sp benches/checkerboard.sp benches/standby.sp benches/setup_hold.sp
 
-.PHONY: layout merged layout-picture test cosim netlists check-generated deps pytest macro signoff read-timing crossings mismatch standby selftest-gates setup-hold failure-probability
+.PHONY: layout merged layout-picture test cosim netlists check-generated deps pytest macro signoff read-timing crossings mismatch standby selftest-gates setup-hold failure-probability datasheet-plots
 
 # Build from source, run the unit tests, then the whole sign-off
 test: cosim selftest-gates layout check-generated pytest signoff
@@ -119,3 +119,13 @@ failure-probability: merged
 		--mismatch-table doc/tables/model_mismatch.rst --label $(LABEL) -j $(FAILURE_JOBS) $(FAILURE_FLAGS)
 	$(PYTHON) -m wimsa.model_plot build/sweeps/failure/probability.csv doc/failure_probability.png --label $(LABEL)
 	$(PYTHON) -m wimsa.failure.check build/sweeps/failure doc/tables/failure_check.rst --label $(LABEL)
+
+# Datasheet plots: the butterfly at tt, the write margin at fs and a read at ss, from runs of this tree
+PLOTS := build/plots
+datasheet-plots: merged selftest-gates
+	$(PYTHON) -m pip install --no-cache-dir --quiet numpy matplotlib
+	signoff sim $(CONFIG) bitcell --corner tt --samples 2 --out $(PLOTS)/bitcell_tt
+	signoff sim $(CONFIG) bitcell --corner fs --samples 2 --out $(PLOTS)/bitcell_fs
+	signoff sim $(CONFIG) macro --corner ss --out $(PLOTS)/macro_ss
+	$(PYTHON) -m wimsa.datasheet_plots $(PLOTS)/bitcell_tt $(PLOTS)/bitcell_fs $(PLOTS)/macro_ss \
+		--label "make datasheet-plots at $(LABEL)"

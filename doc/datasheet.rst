@@ -184,9 +184,9 @@ is high, and RWL and SAE stay low, so the cell writes at its 6T ratio. WL stays 
 falling edge, and PCH_B falls only after the dummy word line at the far end of the array has
 fallen.
 
-The read of a 0 on bit 15 at ss, 1.4 V, 0 C is shown below (macro bench, extracted column).
-The word line opens about 2 ns after the clock edge, SAE fires on the falling bitline, and Q
-follows about 1 ns later.
+The read of a 0 on bit 15 at ss, 1.4 V, 0 C is shown below (macro bench, extracted column,
+`make datasheet-plots` at b600069). RWL rises ahead of WL, and both open about 2 ns after the
+clock edge. SAE fires on the falling bitline, and Q follows about 1 ns later.
 
 .. image:: datasheet_read_timing.png
 
@@ -443,7 +443,8 @@ Cell margins
 ------------
 
 The butterfly curves of one mismatch sample of the schematic cell at tt, 1.8 V, 27 C, in
-normal and stress reads:
+normal and stress reads, with the largest square of each lobe. The smaller square's side is the
+SNM of that mode:
 
 .. image:: datasheet_butterfly.png
 
@@ -452,9 +453,9 @@ high and RWL low. One sample at fs, 1.4 V, 0 C, the worst corner of the row:
 
 .. image:: datasheet_write_margin.png
 
-The plots are made by `python3 -m wimsa.datasheet_plots` from the sign-off run's data files. They
-are those of the CI run of eba779e, before the sense amplifier was redrawn, and have not been
-made again.
+`make datasheet-plots` runs the bitcell bench at tt and fs and the macro bench at ss on the
+tree, and draws the three plots of this datasheet from those runs with the tree's commit in
+their titles.
 
 Failure probability and Vmin
 ----------------------------

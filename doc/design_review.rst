@@ -56,8 +56,8 @@ exists.
      - The CI time rested on an unmeasured cycle time. At 10.6 s a cycle one march run passes
        the 30-minute default limit of a run.
      - serious
-     - The first full-macro run records its CPU time a cycle (design notes, Simulation time of
-       the benches). The march bench sets minutes = 90, and the macro bench stays within 20
+     - The first full-macro run records its wall time a clock period (design notes, Simulation
+       time of the benches). The march bench sets minutes = 90, and the macro bench stays within 20
        cycles.
      - first whole CI run, recorded in the design notes (Simulation time of the benches).
    * - DR6

@@ -64,16 +64,36 @@ def lobe_margins(q_forced, qb_response, qb_forced, q_response):
     curves along that line. Where a curve is two-valued over a narrow fold,
     each lobe takes the smallest square over the envelopes of both curves.
     """
+    low, high = lobe_squares(q_forced, qb_response, qb_forced, q_response)
+    return low.side, high.side
+
+
+class Square:
+    """A lobe's largest square: its side and its lower-left corner in the (Q, QB) plane, in volts."""
+
+    def __init__(self, side, q, qb):
+        self.side, self.q, self.qb = float(side), float(q), float(qb)
+
+
+def lobe_squares(q_forced, qb_response, qb_forced, q_response):
+    """Return the largest Square of the Q-low and the Q-high lobe, as lobe_margins takes them."""
     x_first = np.asarray(q_forced, dtype=float)
     firsts = transfer_curve(q_forced, qb_response, "Q-forced curve")
     y_second = np.asarray(qb_forced, dtype=float)
     seconds = transfer_curve(qb_forced, q_response, "QB-forced curve")
-    pairs = [single_margins(x_first, y_first, y_second, x_second) for y_first in firsts for x_second in seconds]
-    return min(pair[0] for pair in pairs), min(pair[1] for pair in pairs)
+    pairs = [single_squares(x_first, y_first, y_second, x_second) for y_first in firsts for x_second in seconds]
+    return min((pair[0] for pair in pairs), key=lambda square: square.side), \
+        min((pair[1] for pair in pairs), key=lambda square: square.side)
 
 
 def single_margins(x_first, y_first, y_second, x_second):
-    """Lobe squares of two non-increasing curves, as lobe_margins returns them."""
+    """Lobe squares' sides of two non-increasing curves, as lobe_margins returns them."""
+    low, high = single_squares(x_first, y_first, y_second, x_second)
+    return low.side, high.side
+
+
+def single_squares(x_first, y_first, y_second, x_second):
+    """Largest Square of each lobe of two non-increasing curves, Q-low lobe first."""
     # place every point on its diagonal
     c_first = y_first - x_first
     c_second = y_second - x_second
@@ -85,19 +105,26 @@ def single_margins(x_first, y_first, y_second, x_second):
     grid = grid[(grid >= low) & (grid <= high)]
 
     # interpolate both crossings, c falling along the first curve and rising along the second
-    gap = np.interp(grid, c_first[::-1], x_first[::-1]) - np.interp(grid, c_second, x_second)
+    on_first = np.interp(grid, c_first[::-1], x_first[::-1])
+    on_second = np.interp(grid, c_second, x_second)
+    gap = on_first - on_second
 
     # Take the larger lobe at its peak, then look for the other one on its own
     # side only. The curves cross again beyond each stable point, and the
     # small tails there must not pass for the lobe of a cell that lost one.
     top, bottom = np.argmax(gap), np.argmin(gap)
     if gap[top] >= -gap[bottom]:
-        q_low = gap[top]
-        q_high = np.max(-gap[grid <= grid[top]])
+        q_low = top
+        side = np.flatnonzero(grid <= grid[top])
+        q_high = side[np.argmax(-gap[side])]
     else:
-        q_high = -gap[bottom]
-        q_low = np.max(gap[grid >= grid[bottom]])
-    return float(q_low), float(q_high)
+        q_high = bottom
+        side = np.flatnonzero(grid >= grid[bottom])
+        q_low = side[np.argmax(gap[side])]
+
+    # the Q-low lobe's square runs from the second curve to the first, the Q-high one's back
+    return (Square(gap[q_low], on_second[q_low], on_second[q_low] + grid[q_low]),
+            Square(-gap[q_high], on_first[q_high], on_first[q_high] + grid[q_high]))
 
 
 def worst_lobe(q_low, q_high):

@@ -84,7 +84,7 @@ A whole `make test` takes 50 to 110 minutes on 8 cores, depending on the host. `
 installs what the tests use and calls `make test`.
 
 The targets below are for work on the design. All but `make layout` run outside CI, and each
-of those writes a table under `doc/tables/` that names the commit that it simulated.
+of those writes a table under `doc/tables/` or a plot that names the commit that it simulated.
 
 | Command | What it writes |
 |---|---|
@@ -94,6 +94,7 @@ of those writes a table under `doc/tables/` that names the commit that it simula
 | `make mismatch` | The column bench with 20 mismatch samples at ss and fs, both modes, against the offset sigma |
 | `make standby` | Standby current of each block at ff, 1.95 V, 85 C |
 | `make setup-hold` | Setup and hold time of each registered input at ss and ff |
+| `make datasheet-plots` | The datasheet's butterfly, write-margin and read plots, from runs of the tree |
 | `make failure-probability` | The model's bit failure probability against supply and each mode's Vmin at every corner, the model against the column bench's mismatch samples, and the check of its tail estimate against plain sampling |
 
 ## Documents
