@@ -1012,6 +1012,15 @@ SIGNOFF PASS for both configurations and 275 tests passed, in 60.2 minutes of wa
 minutes of user CPU, with 4.36 GB at most in one process. The spec group of `signoff/wimsa.toml`
 took 47 minutes and its faults check 9.5 minutes.
 
+The clean-clone CI of abd37c4, which adds the mended write-margin post, the failure model's
+margins from each sample's curves, the area script and the datasheet plots' code, ran the same
+way and exited 0 with SIGNOFF PASS for both configurations and 294 tests passed, in 82.0 minutes
+of wall time and 355 minutes of user CPU, with 4.36 GB at most in one process. The spec group of
+`signoff/wimsa.toml` took 66 minutes and its faults check 10.8 minutes. The change adds no run to
+CI, and no cause of the rise was found. Runs outside CI took longer on the same day too: a
+bitcell sample at tt, 1.8 V took 1.7 s of CPU with signoff's own work, against the 1.27 s given
+in Bitcell bench cost, and the failure sweep's runs down to 1.3 V took 83 minutes on 7 workers.
+
 Supply current across commits
 -----------------------------
 
