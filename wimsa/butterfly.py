@@ -86,12 +86,6 @@ def lobe_squares(q_forced, qb_response, qb_forced, q_response):
         min((pair[1] for pair in pairs), key=lambda square: square.side)
 
 
-def single_margins(x_first, y_first, y_second, x_second):
-    """Lobe squares' sides of two non-increasing curves, as lobe_margins returns them."""
-    low, high = single_squares(x_first, y_first, y_second, x_second)
-    return low.side, high.side
-
-
 def single_squares(x_first, y_first, y_second, x_second):
     """Largest Square of each lobe of two non-increasing curves, Q-low lobe first."""
     # place every point on its diagonal
