@@ -310,7 +310,9 @@ Electrical characteristics
      - 0 in both modes
      - tt, 1.8 V, 27 C
      - schematic blocks, extracted column, self-test RTL in d_cosim, CI run of 40acb5c
-   * - Supply current, alternating write and read at 50 MHz, self-test idle
+   * - Supply current, alternating write and read at 50 MHz (0xA5A5 and 0x5A5A written into
+       two rows that hold 0x0000 and each read back at once, Q from 0x0000, 20 fF on Q),
+       self-test idle
      - at most 250 uA
      - 244.6 uA (239.7 uA macro, 4.9 uA self-test)
      - tt, 1.8 V, 27 C
@@ -344,7 +346,8 @@ Electrical characteristics
 The hold leakage, a stretch row, is not met. The leakage breakdown by block and the attempts on
 the largest leakers are in the design notes (Hold leakage). The supply current is met since the
 self-test's clock is gated while it idles (design notes, Supply current with the self-test
-idle).
+idle). The row holds for that pattern. With every written bit flipping and every bit of Q
+toggling in each read, the macro draws more than 250 uA.
 
 Stress read and test use
 ------------------------

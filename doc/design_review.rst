@@ -310,3 +310,9 @@ exists.
        and the table refuses a read that split the wrong way.
      - `tests/test_macro_checks.py`, `tests/test_read_timing.py` (both polarities, a swapped
        pair of bitlines).
+   * - R23
+     - The supply-current row named no data pattern, and writes that flip every cell with
+       reads that toggle every bit of Q draw more.
+     - minor
+     - The datasheet names the row's pattern and load.
+     - datasheet.

@@ -51,7 +51,7 @@ extracted layout. Only model_agreement comes from the model.
 | function_corners, errors | 0 bits | 0 at every corner | | schematic, extracted column |
 | checkerboard, errors | 0 bits | 0 at every corner, 1.4 V and 1.95 V | | schematic, extracted column |
 | march_c, BIST_FAIL | 0 | 0 in both modes, BIST_DONE at 3.91 us | tt, 1.8 V, both modes | schematic, extracted column, self-test RTL in d_cosim |
-| supply_current | at most 250 uA | 244.6 uA (self-test clocked idle: 4.9 uA) | tt, 1.8 V, 27 C | schematic, extracted column, self-test gate level |
+| supply_current | at most 250 uA | 244.6 uA (self-test clocked idle: 4.9 uA) | tt, 1.8 V, 27 C, the datasheet's pattern | schematic, extracted column, self-test gate level |
 | rwl_sequencing (the project's own row) | 0 cycles | 0 at every corner | | schematic, extracted column |
 | hold_leakage (stretch) | at most 1 nA a bit | 33.7 nA, unmet | ff, 1.95 V, 85 C | schematic, extracted column |
 | checkerboard_1v3 (stretch) | 0 bits | 0 | ss, 1.3 V, 0 C | schematic, extracted column |
