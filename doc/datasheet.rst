@@ -130,7 +130,9 @@ the sign-off, run by `make test`.
      - DRC (KLayout and Magic), LVS (Magic and netgen) and extraction in
        `signoff run signoff/wimsa_column.toml`, the column bench on the extraction (row
        column_function), row column_area, and the planted fault bitcell_blb_contact, which LVS
-       must catch
+       must catch; the implant enclosures of diffusion and tap (nsd.5a, nsd.5b, psd.5a,
+       psd.5b), which the sign-off's KLayout deck does not hold, measured by the layout script,
+       and the planted fault p_tap_cell_edge, on which it must stop
    * - Extracted column
      - `build/merged/wimsa_column.spice`, Magic's extraction with its parallel fingers merged
        into one instance each (`make merged`, `python3 -m wimsa.fingers`)

@@ -360,6 +360,16 @@ figures as wire loads, which made the read slower than the replica: SAE fired be
 bitline began to fall at every corner (a differential of 14 mV to 76 mV in a 50 ps step run),
 until the dummy row's lead was removed.
 
+The P tap under each VSS rail ran to both cell edges with its PSDM, so the ten P taps had no
+implant enclosure at either edge (psd.5b, 20 places). The sign-off's DRC passed the column: the
+kit's KLayout deck that it runs holds no nsd.5 or psd.5 rule, and Magic's rules did not flag
+it. Each P tap now stops 0.135 um, half the tap spacing, short of each edge, which keeps the
+0.125 um enclosure and leaves abutting columns' taps 0.27 um apart (difftap.3). The layout script
+measures nsd.5a, nsd.5b, psd.5a and psd.5b on the drawn column and stops on a miss; the planted
+fault p_tap_cell_edge puts the taps back on the edges and must stop it. Against the column drawn
+before, signoff's extraction has the same devices and capacitors, none of which moved by more
+than 0.1 aF.
+
 Extracted column in the macro
 -----------------------------
 

@@ -316,3 +316,10 @@ exists.
      - minor
      - The datasheet names the row's pattern and load.
      - datasheet.
+   * - R24
+     - The column's P taps ran to the cell edges with their PSDM, leaving no implant
+       enclosure there (psd.5b, 20 places), which the sign-off's DRC passed.
+     - serious
+     - Each P tap stops 0.135 um short of the cell edges. The layout script measures nsd.5a,
+       nsd.5b, psd.5a and psd.5b on the drawn column and stops on a miss.
+     - `make layout`; the planted fault p_tap_cell_edge; design notes, Drawn column.

@@ -59,7 +59,7 @@ VIA_MET2_ENCLOSURE = 0.055     # m2.4
 VIA2_SIZE = 0.2                # via2.1a
 VIA2_MET2_ENCLOSURE = 0.085    # via2.5, taken on every side
 VIA2_MET3_ENCLOSURE = 0.065    # m3.4
-IMPLANT_ENCLOSURE = 0.125      # nsd.5a, psd.5a
+IMPLANT_ENCLOSURE = 0.125      # nsd.5a, psd.5a; of a tap, nsd.5b, psd.5b
 
 # Drawing pitches
 STUB_WIDTH = VIA_SIZE + 2 * VIA_MET2_ENCLOSURE          # met1 stubs, gate pads and met2 tracks
@@ -68,6 +68,7 @@ POLY_PAD = (LICON_SIZE + 2 * POLY_LICON_ENCLOSURE, LICON_SIZE + 2 * POLY_LICON_E
 DIFF_END = LICON_SIZE / 2 + DIFF_LICON_ENCLOSURE        # contact centre to diffusion end
 TAP_HALF = LICON_SIZE / 2 + TAP_LICON_ENCLOSURE         # half a tap strip under a rail
 TAP_LICON_START = 0.3
+P_TAP_INSET = max(IMPLANT_ENCLOSURE, DIFF_TAP_SPACE / 2)  # P tap to a cell edge: psd.5b, and difftap.3 with the abutting column
 TAP_LICON_PITCH = 0.5
 RAIL_LI_HALF = 0.17
 RAIL_MET2_HALF = 0.2
@@ -316,8 +317,9 @@ def finish(sheet, band, links=None):
             continue
         sheet.box(MET2, left, y - STUB_WIDTH / 2, right, y + STUB_WIDTH / 2)
 
-    # tap both rails; the N tap stays inside its well at the cell edges
-    for y, implant, inset in ((0.0, PSDM, 0.0), (band.height, NSDM, NWELL_NTAP_ENCLOSURE)):
+    # tap both rails; the P tap stops short of the cell edges inside its implant, and the N tap
+    # inside its well
+    for y, implant, inset in ((0.0, PSDM, P_TAP_INSET), (band.height, NSDM, NWELL_NTAP_ENCLOSURE)):
         sheet.box(TAP, inset, y - TAP_HALF, band.width - inset, y + TAP_HALF)
         sheet.box(implant, 0, y - TAP_HALF - IMPLANT_ENCLOSURE, band.width, y + TAP_HALF + IMPLANT_ENCLOSURE)
         sheet.box(LI, 0, y - RAIL_LI_HALF, band.width, y + RAIL_LI_HALF)
@@ -537,6 +539,31 @@ def column(layout):
     return sheet.cell
 
 
+def implant_misses(cell):
+    """Places where an implant encloses a diffusion or tap by less than IMPLANT_ENCLOSURE.
+
+    The kit's KLayout deck that the sign-off runs holds none of nsd.5a, nsd.5b, psd.5a and
+    psd.5b, so the column is measured here: each diffusion or tap grown by the enclosure must
+    stay inside its implant, except where it butts on tap or diffusion.
+    """
+    layout = cell.layout()
+
+    def region(layer):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    diff, tap = region(DIFF), region(TAP)
+    grow = um(IMPLANT_ENCLOSURE)
+    misses = []
+    for implant, prefix in ((NSDM, "nsd"), (PSDM, "psd")):
+        cover = region(implant)
+        for inner, butting, rule in ((diff, tap, "5a"), (tap, diff, "5b")):
+            outside = (inner.interacting(cover).sized(grow) - cover) - butting.sized(grow)
+            for polygon in outside.each():
+                box = polygon.bbox()
+                misses.append(f"{prefix}.{rule} at ({box.left / 1000:g}, {box.bottom / 1000:g})")
+    return misses
+
+
 def picture(path):
     """Render the GDS with the kit's layer colours into a small PNG."""
     import klayout.lay as lay
@@ -559,7 +586,10 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     print("drawing wimsa_column: bitcell, precharge, sense amplifier")
-    column(layout)
+    top = column(layout)
+    misses = implant_misses(top)
+    if misses:
+        sys.exit(f"wimsa_column: {len(misses)} implant enclosures under {IMPLANT_ENCLOSURE} um: " + ", ".join(misses))
     GDS.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(GDS))
     print(f"wrote {GDS.relative_to(ROOT)}")
